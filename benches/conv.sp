@@ -32,7 +32,10 @@ xdut vdd 0 bbp bbn lop lon vctrl rfout vbbcm txmix pnp_beta={pnp_beta}
 .control
 set num_threads=1
 save v(rfout) i(vsupply) v(xdut.xpnpp.ci) v(xdut.xpnpn.ci) v(xdut.xpnpr.ci) v(xdut.well)
-tran 25p 800n 0 25p
+* Before the LO starts the rail's edges set the step, after it the LO's truncation
+* error, so a 1 ns bound costs little accuracy (at tt 31011 points instead of
+* 41487 with a 25 ps bound, gain 0.0001 dB and LO rejection 0.1 dB apart).
+tran 25p 800n 0 1n
 
 * idle and substrate current over the coherent window
 meas tran isupply avg i(vsupply) from=600n to=800n

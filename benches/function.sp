@@ -29,9 +29,10 @@ xdut vdd 0 bbp bbn lop lon vctrl rfout vbbcm txmix pnp_beta={pnp_beta}
 set num_threads=1
 save v(rfout) i(vsupply)
 
-* no step cap: the quiet ramp takes long steps, and the truncation-error control
-* holds the LO-driven window to about the 25 ps that conv uses (0.02 dB apart at tt)
-tran 25p 6.5u
+* ngspice bounds the step by TSTEP when no bound is given, which held the whole ramp
+* at 25 ps. With 1 ns the settling takes the rail's own steps and the LO's truncation
+* error sets the window's (at tt 52182 points instead of 272699, gain 0.001 dB apart).
+tran 25p 6.5u 0 1n
 meas tran isupply avg i(vsupply) from=6.3u to=6.5u
 let idd = -1000*isupply
 echo "idd_ma = $&idd"

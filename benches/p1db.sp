@@ -39,7 +39,7 @@ set step = 0
 foreach peak 10m 31.62m 56.23m 100m
   alterparam amplitude=$peak
   reset
-  tran 25p 800n 0 25p
+  tran 25p 800n 0 1n
   linearize v(rfout)
   wrdata p1db_{$step}.dat v(rfout)
   let next = $step + 1

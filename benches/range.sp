@@ -34,6 +34,9 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout)
 
+* The tone at the bottom of the span is 44 dB below the LO-driven nodes, and the
+* truncation error alone does not resolve it: with a 1 ns bound instead of 25 ps
+* the gain at 0.2 V came out 0.6 dB higher at tt.
 alterparam vctrl=0.2
 reset
 tran 25p 800n 0 25p

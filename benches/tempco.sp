@@ -42,6 +42,7 @@ foreach celsius -40 27 85
   * reset first: it restores the netlist's .temp
   reset
   option temp=$celsius
+  * 25 ps bound, as in range: the mid-control tone is far below the LO-driven nodes
   tran 25p 800n 0 25p
   linearize v(rfout)
   wrdata tempco_{$point}.dat v(rfout)
