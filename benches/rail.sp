@@ -38,9 +38,9 @@ xdut vdd vss vneg vmid iref txmix_rail
 set num_threads=1
 
 * every gate-to-terminal pair of the rail's transistors
-set gates = ( iref iref xdut.starven iref xdut.ring3 xdut.ring3 xdut.ring3 xdut.ring3 xdut.ring3 xdut.starven iref xdut.ring1 xdut.ring1 xdut.ring1 xdut.ring1 xdut.ring1 xdut.starven iref xdut.ring2 xdut.ring2 xdut.ring2 xdut.ring2 xdut.ring2 xdut.starven xdut.ring3 xdut.sharp xdut.sharp xdut.sharp xdut.pre xdut.pre xdut.pre xdut.preb xdut.preb xdut.preb xdut.pre xdut.a xdut.b xdut.b xdut.b xdut.a xdut.b xdut.a xdut.quiet xdut.quiet vss vss xdut.feedgate xdut.feedgate xdut.quiet xdut.sense xdut.sense xdut.sense vss vss vss xdut.mirror xdut.mirror xdut.gate xdut.gate )
-set others = ( vdd xdut.starven vss xdut.up1 xdut.ring1 xdut.up1 vdd xdut.down1 vss xdut.down1 xdut.up2 xdut.ring2 xdut.up2 vdd xdut.down2 vss xdut.down2 xdut.up3 xdut.ring3 xdut.up3 vdd xdut.down3 vss xdut.down3 xdut.sharp xdut.pre vdd vss xdut.preb vdd vss xdut.clk vdd vss xdut.clkb xdut.clk xdut.clkb xdut.a vss vss xdut.p xdut.p xdut.feedtop vdd xdut.feedgate xdut.feedtop xdut.p vneg xdut.tail xdut.gate xdut.tail vdd xdut.mirror xdut.tail vdd vneg xdut.gate vss vneg )
-let pairs = 59
+set gates = ( iref iref xdut.starven iref xdut.ring3 xdut.ring3 xdut.ring3 xdut.ring3 xdut.ring3 xdut.starven iref xdut.ring1 xdut.ring1 xdut.ring1 xdut.ring1 xdut.ring1 xdut.starven iref xdut.ring2 xdut.ring2 xdut.ring2 xdut.ring2 xdut.ring2 xdut.starven xdut.ring3 xdut.sharp xdut.sharp xdut.sharp xdut.pre xdut.pre xdut.pre xdut.preb xdut.preb xdut.preb xdut.pre xdut.a xdut.b xdut.b xdut.b xdut.a xdut.b xdut.a xdut.quiet xdut.quiet vss vss xdut.feedgate xdut.feedgate xdut.quiet xdut.sense xdut.sense vss vss xdut.mirror xdut.mirror xdut.gate xdut.gate )
+set others = ( vdd xdut.starven vss xdut.up1 xdut.ring1 xdut.up1 vdd xdut.down1 vss xdut.down1 xdut.up2 xdut.ring2 xdut.up2 vdd xdut.down2 vss xdut.down2 xdut.up3 xdut.ring3 xdut.up3 vdd xdut.down3 vss xdut.down3 xdut.sharp xdut.pre vdd vss xdut.preb vdd vss xdut.clk vdd vss xdut.clkb xdut.clk xdut.clkb xdut.a vss vss xdut.p xdut.p xdut.feedtop vdd xdut.feedgate xdut.feedtop xdut.p vneg xdut.tail xdut.gate xdut.tail xdut.mirror xdut.tail vneg xdut.gate vss vneg )
+let pairs = 57
 
 * fast ramp with the load step
 alterparam tramp=0.1u

@@ -10,24 +10,27 @@ xstarvediode starven starven VSS VSS sg13_lv_nmos w=4u l=2u
 xquietfilter IREF quiet VSS rppd w=1u l=92u ; about 25 kohm
 xquietcap quiet VDD cap_cmim w=26u l=26u ; 1 pF, 6 MHz corner
 
-* current-starved ring, about 30 MHz
-* Each stage charges about 0.15 pF with 20 uA, so the period follows IREF.
-* The edges here are slow and only the buffers sharpen them.
+* current-starved ring, about 15 MHz
+* Each stage charges about 0.3 pF with 20 uA, so the period follows IREF.
+* The edges here are slow and only the buffers sharpen them. The first stage
+* has the smaller capacitor: all three nodes start low and rise together when
+* IREF comes up, and with equal stages they can follow the ring's unstable
+* balance point, so the start would hang on numerical noise.
 xsource1 up1 IREF VDD VDD sg13_lv_pmos w=8u l=2u
 xpull1 ring1 ring3 up1 VDD sg13_lv_pmos w=2u l=0.5u
 xpush1 ring1 ring3 down1 VSS sg13_lv_nmos w=1u l=0.5u
 xsink1 down1 starven VSS VSS sg13_lv_nmos w=4u l=2u
-xtime1 ring1 VSS cap_cmim w=10u l=10u
+xtime1 ring1 VSS cap_cmim w=12u l=12u ; smaller, breaks the symmetry at start
 xsource2 up2 IREF VDD VDD sg13_lv_pmos w=8u l=2u
 xpull2 ring2 ring1 up2 VDD sg13_lv_pmos w=2u l=0.5u
 xpush2 ring2 ring1 down2 VSS sg13_lv_nmos w=1u l=0.5u
 xsink2 down2 starven VSS VSS sg13_lv_nmos w=4u l=2u
-xtime2 ring2 VSS cap_cmim w=10u l=10u
+xtime2 ring2 VSS cap_cmim w=14.5u l=14.5u
 xsource3 up3 IREF VDD VDD sg13_lv_pmos w=8u l=2u
 xpull3 ring3 ring2 up3 VDD sg13_lv_pmos w=2u l=0.5u
 xpush3 ring3 ring2 down3 VSS sg13_lv_nmos w=1u l=0.5u
 xsink3 down3 starven VSS VSS sg13_lv_nmos w=4u l=2u
-xtime3 ring3 VSS cap_cmim w=10u l=10u
+xtime3 ring3 VSS cap_cmim w=14.5u l=14.5u
 
 * clock buffers
 * Small first stage, so the slow ring edge costs little crossover current.
@@ -37,24 +40,30 @@ xprep pre sharp VDD VDD sg13_lv_pmos w=3u l=0.13u
 xpren pre sharp VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 xprebp preb pre VDD VDD sg13_lv_pmos w=3u l=0.13u
 xprebn preb pre VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-* drivers
-xclkp clk preb VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
-xclkn clk preb VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
-xclkbp clkb pre VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
-xclkbn clkb pre VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* drivers, strong pull-down and weak pull-up
+* A falling clock turns its plate's PMOS switch partner on at once. On the rising
+* clock the plate stalls a little above VSS while its PMOS switch takes the droop
+* charge, and that stall, set by pull-up against switch, is what the gate pair
+* B to A sees beyond one clock swing.
+xclkp clk preb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 ; weak, low stall at ff_hot
+xclkn clk preb VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xclkbp clkb pre VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
+xclkbn clkb pre VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
 * flying capacitors, PMOS with the gate as bottom plate
 * They always hold about VDD from gate to well, so they stay inverted. The
 * well swings with the clock and its junction loads only the driver.
-xflya clk A clk clk sg13_lv_pmos w=420u l=5u ng=42
-xflyb clkb B clkb clkb sg13_lv_pmos w=420u l=5u ng=42
+* At half the clock of the first cut they are four times as large, so P droops
+* less per phase and the pump costs about half the timepoints.
+xflya clk A clk clk sg13_lv_pmos w=1680u l=5u ng=168
+xflyb clkb B clkb clkb sg13_lv_pmos w=1680u l=5u ng=168
 
 * cross-coupled switches
 * The PMOS well sits at VSS, the NMOS well at P, and A and B each swing between
-* VSS and P, so a gate pair sees about one clock swing. At each edge B to A
-* overshoots it by the droop that A carries (52 mV at ff_hot).
-xswitchpa A B VSS VSS sg13_lv_pmos w=20u l=0.13u ng=4
-xswitchpb B A VSS VSS sg13_lv_pmos w=20u l=0.13u ng=4
+* VSS and P, so a gate pair sees about one clock swing, plus the stall of the
+* rising plate above VSS.
+xswitchpa A B VSS VSS sg13_lv_pmos w=80u l=0.13u ng=16 ; wide, holds the rising plate near VSS
+xswitchpb B A VSS VSS sg13_lv_pmos w=80u l=0.13u ng=16
 xswitchna A B P P sg13_lv_nmos w=10u l=0.13u ng=2
 xswitchnb B A P P sg13_lv_nmos w=10u l=0.13u ng=2
 xpumpwell P VDD VSS isolbox w=40u l=20u
@@ -81,24 +90,29 @@ xr1a VMID rdiv VSS rhigh w=0.5u l=676u
 xr1b rdiv sense VSS rhigh w=0.5u l=676u
 xr2 sense VNEG VSS rhigh w=0.5u l=676u
 * compensated divider
-* The amplifier's input adds about 0.35 pF from sense to AC ground, so C2 is twice
-* C1 plus that, which keeps the divider's ratio 2/3 at every frequency. A mismatch
-* there leaves a pole-zero pair of about 1 us, which was the slow tail of start-up.
-xc1 VMID sense cap_cmim w=26u l=26u ; 1.0 pF
-xc2 sense VNEG cap_cmim w=42u l=42u ; 2.7 pF
+* The amplifier's input and the resistors' ends add about 0.13 pF from sense to
+* AC ground, so C2 is twice C1 plus that, which keeps the ratio from VNEG 2/3 at
+* every frequency. Any charge that start-up leaves on C2 decays with R2 C2, since
+* the loop holds sense, and the input's gate capacitance changes while the pair
+* is driven hard, so the caps are kept small: with 2.7 pF the error took 5 us to
+* leave, the slow tail of start-up in the whole IP.
+xc1 VMID sense cap_cmim w=11.6u l=11.6u ; 0.2 pF
+xc2 sense VNEG cap_cmim w=21u l=21u ; 0.66 pF, R2 C2 is 1.3 us
 
 * error amplifier, 10 uA tail
 * The NMOS load sits on VNEG, so the pair keeps its room with both gates near VSS.
-* The pair's well is on VDD, so body effect lifts the tail and keeps xinsense
-* saturated when hot and fast.
+* The pair's well is on its tail. With the well on VDD, sense dipping 50 mV below
+* VSS on a load step put 1.37 V from gate to well at ff_hot. The narrow pair's
+* V_SG still keeps xinsense saturated when hot and fast.
 xtail tail quiet VDD VDD sg13_lv_pmos w=4u l=2u
 * Long devices for gain, since at L = 1 um the loop left 12 mV of load regulation.
-xinsense gate sense tail VDD sg13_lv_pmos w=20u l=4u ng=4
-xinref mirror VSS tail VDD sg13_lv_pmos w=20u l=4u ng=4
+* Narrow, for little gate charge on sense.
+xinsense gate sense tail tail sg13_lv_pmos w=4u l=4u
+xinref mirror VSS tail tail sg13_lv_pmos w=4u l=4u
 xloadref mirror mirror VNEG VNEG sg13_lv_nmos w=8u l=8u ng=2
 xloadsense gate mirror VNEG VNEG sg13_lv_nmos w=8u l=8u ng=2
 * dominant pole at the shunt gate
-xcomp gate VSS cap_cmim w=32u l=32u
+xcomp gate VSS cap_cmim w=22.6u l=22.6u ; 0.75 pF for the narrower pair's gm
 
 * shunt from VSS, takes the feed current that the load leaves
 xshunt VSS gate VNEG VNEG sg13_lv_nmos w=60u l=0.5u ng=12 ; wide, so its gate stays low

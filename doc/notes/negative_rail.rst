@@ -124,6 +124,6 @@ conv on the schematic, before the signed-off run):
   that of ff, 85 C, 1.08 V to 34.7 and 33.5 dB (range bench, hand runs on the final
   circuit).
 
-The rail's ripple is still 5 to 11 mV, and through the output NMOS it reaches WELL and
-shows as tones at the sidebands plus and minus the pump frequency. The rail's note lists
-what was tried.
+The rail's ripple is still 3.9 to 6.9 mV (5 to 11 mV in the first cut), and through the
+output NMOS it reaches WELL and shows as tones at the sidebands plus and minus the pump
+frequency. The rail's note lists what was tried.

@@ -21,34 +21,54 @@ IREF   10 uA sunk by the bias cell from the rail's own PMOS diode at VDD
 Design
 ------
 
-A current-starved three-stage ring runs at about 30 MHz from copies of IREF. Each
-stage charges 0.15 pF with 20 uA, so the frequency follows IREF. A small inverter, a
-pre-driver pair and two drivers make the complementary clocks clk and clkb (0 to VDD).
+A current-starved three-stage ring runs at 14 to 20 MHz from copies of IREF (period
+60 ns at tt, 71 ns at ss_cold, 56 ns at ff_hot). Each stage charges about 0.3 pF with
+20 uA, so the frequency follows IREF. The first stage's capacitor is smaller than the
+other two. When IREF comes up all three nodes start low and rise together, and with equal
+stages they can ride the ring's unstable balance point, so the start would hang on
+numerical noise. A small inverter, a pre-driver pair and two drivers make the
+complementary clocks clk and clkb (0 to VDD).
 
 The pump is the cross-coupled four-transistor negative pump. Two PMOS flying capacitors
 have their wells and diffusions on clk and clkb and their gates as the bottom plates A and
 B. They always hold about VDD from gate to well, so they stay inverted, and the well
 junction loads only the driver. PMOS switches take A and B to VSS (well on VSS), and NMOS
 switches take them to the pump node P inside an isolated p-well (isolbox) whose body is
-P. A, B and P never leave the range from -VDD to VSS, and no gate pair sees more than one
-clock swing in steady state.
+P. A, B and P never leave the range from -VDD to VSS.
 
-P does not feed VNEG through a resistor. A resistor passes all of the pump's 0.3 to
-0.4 V of ripple at P on to VNEG, and the filter capacitance that would take it down to
+The drivers pull down hard and pull up softly. A falling clock drops its plate at once,
+which turns the other plate's PMOS switch fully on before that plate rises. The rising
+plate then stalls a little above VSS while its PMOS switch takes the charge that the
+plate lost to P, and that stall is what the gate pair B to A sees beyond one clock swing.
+A weak pull-up and a wide PMOS switch keep the stall low. The flying capacitors are four
+times those of the first cut at about half its clock, so P droops less per phase and the
+pump needs about two thirds of the timepoints.
+
+P does not feed VNEG through a resistor. A resistor passes all of the pump's 0.2 to
+0.3 V of ripple at P on to VNEG, and the filter capacitance that would take it down to
 1 mV does not fit. P therefore drives an NMOS mirror referred to P (xfeeddiode and xfeed,
-1 to 21 on 20 uA, in the same isolated well), which draws a fixed 420 uA from VNEG
-whatever P does. A 2 pF bootstrap holds the mirror's gate on P. The mirror's reference
-comes through a PMOS cascode with its gate on VSS, so that the PMOS copy never sees P
-across its oxide.
+1 to 21 on 20 uA, in the same isolated well), which draws a fixed current from VNEG
+whatever P does (436 uA at tt, 345 uA at ss_cold in the whole IP). A 2 pF bootstrap holds
+the mirror's gate on P. The mirror's reference comes through a PMOS cascode with its gate
+on VSS, so that the PMOS copy never sees P across its oxide.
 
 A shunt NMOS from VSS into VNEG (xshunt, in its own isolated well with body on VNEG)
-returns the part of the 420 uA that the load does not take. Its gate comes from a
+returns the part of the feed that the load does not take. Its gate comes from a
 one-stage PMOS-input amplifier whose NMOS load sits on VNEG, so that both inputs can sit
-at VSS. The amplifier holds the midpoint of an rhigh divider at VSS. R1 (two 2 Mohm units)
-runs from VMID to the midpoint and R2 (one unit) from the midpoint to VNEG, so
-VNEG = -VMID R2/R1 = -VMID/2 from a ratio of like resistors. The divider is compensated
-with two small cap_cmim, and a 1.5 pF cap_cmim at the shunt gate is the dominant pole.
-The sensed node is VNEG itself, after every filter. A 9.6 pF cap_cmim holds VNEG.
+at VSS. The pair's well is on its tail, so that sense dipping below VSS on a load step
+does not add to the full supply across the input's oxide. The amplifier holds the
+midpoint of an rhigh divider at VSS. R1 (two 2 Mohm units) runs from VMID to the midpoint
+and R2 (one unit) from the midpoint to VNEG, so VNEG = -VMID R2/R1 = -VMID/2 from a ratio
+of like resistors. The divider is compensated by C1 (0.2 pF across R1) and C2 (0.66 pF
+across R2), and a 0.75 pF cap_cmim at the shunt gate is the dominant pole. The sensed
+node is VNEG itself, after every filter. A 9.6 pF cap_cmim holds VNEG.
+
+The compensation is kept small on purpose. With the loop closed, sense sits at VSS, so
+any charge that start-up leaves on C2 decays only through R2, with R2 C2 = 1.3 us. The
+input's gate capacitance changes while the pair is driven hard, so some such charge is
+always left. C2 is twice C1 plus the 0.13 pF of input and resistor ends at sense, which
+keeps the divider's ratio from VNEG at 2/3 at every frequency (a 35 mV load step moves
+sense by 0.67 of it, hand run at tt).
 
 The feed and the amplifier take their bias from a copy of IREF filtered by 25 kohm of
 rppd and 1 pF, because the ring's current sources kick IREF by about 7 mV.
@@ -59,15 +79,15 @@ Capacitors
 ============================ ============== ==========
 Capacitor                    Kind           Area (um2)
 ============================ ============== ==========
-flying capacitors (2 x 2100) PMOS, inverted 4200
+flying capacitors (2 x 8400) PMOS, inverted 16800
 VNEG hold, 9.6 pF            cap_cmim       6400
 bootstrap, about 2 pF        cap_cmim       1369
 reservoir at P, about 2 pF   cap_cmim       1296
-shunt gate, 1.5 pF           cap_cmim       1024
 quiet bias, 1 pF             cap_cmim       676
-ring timing (3 x 100)        cap_cmim       300
-divider compensation         cap_cmim       180
-total                                       15445
+divider compensation         cap_cmim       576
+ring timing (144 + 2 x 210)  cap_cmim       564
+shunt gate, 0.75 pF          cap_cmim       511
+cap_cmim total                              11392
 ============================ ============== ==========
 
 The flying capacitors are the only MOS capacitors, because they are the only ones with a
@@ -76,93 +96,202 @@ bias (VDD from gate to well) that keeps them inverted at every corner.
 Figures
 -------
 
-All figures are from the bench ``rail`` on the schematic (``signoff sim
-signoff/txmixer.toml rail --corner C``, and ``--corner ff_hot --at vdd=1.08`` for ff at
-85 C and 1.08 V), the rail alone with an NMOS mirror load into VNEG,
-after a supply ramp of 0.1 us (and 20 us for t_rail). No figure comes from an operating
-point. The bench's load mirror gives 263 to 287 uA at its high setting instead of 300 uA,
-because its drain sits only 0.2 V above VNEG.
+All figures in this table are from the bench ``rail`` on the schematic, run with
+``signoff sim signoff/txmixer.toml rail --corner C --out /work/runs/rail/rail_C_b``
+(tt, ss_cold, ff_hot, and ``--corner ff_hot --at vdd=1.08`` for ff at 85 C and 1.08 V),
+the rail alone with an NMOS mirror load into VNEG, after a supply ramp of 0.1 us (and
+20 us for t_rail). No figure comes from an operating point. The bench's load mirror gives
+263 to 287 uA at its high setting instead of 300 uA, because its drain sits only 0.2 V
+above VNEG. The first-cut column repeats the tt figures of the cell before this change.
 
-================================= ======= ======= ======= ========= =============
-Figure                            tt      ss_cold ff_hot  ff 1.08 V limit
-================================= ======= ======= ======= ========= =============
-VNEG at the high load (V)         -0.1992 -0.2024 -0.1978 -0.1971   -0.2 +- 0.025
-VNEG at 20 uA (V)                 -0.2020 -0.2028 -0.2013 -0.2011   -0.2 +- 0.025
-high load (uA)                    276     263     287     287
-ripple at the high load (mV pp)   5.95    11.3    4.92    4.97      1
-ripple at 20 uA (mV pp)           4.80    7.76    4.27    4.17      1
-P at the high load (V)            -0.939  -0.747  -1.073  -0.832
-supply current, high load (mA)    0.557   0.500   0.607   0.552     0.8 at tt
-t_rail, 0.1 us ramp (us)          2.03    3.06    1.25    1.25      2
-t_rail, 20 us ramp (us)           0.16    0.41    < 0     < 0       2
-largest gate pair (V)             1.294   1.151   1.372   1.158     1.32
-load step 20 to 300 uA, peak (mV) 65      60      69      73
-same, mean over a period (mV)     59.7    51.4    not run not run
-mean within 1 mV after step (us)  0.73    0.44    not run not run
-mean shift 20 to 300 uA (mV)      2.66    2.31    not run not run
-ripple about the mean (mV pp)     5.90    not run not run not run   1
-timepoints per us                 4488    3866    4797    4764
-================================= ======= ======= ======= ========= =============
+================================= ========= ======= ======= ======= ========= =============
+Figure                            first cut tt      ss_cold ff_hot  ff 1.08 V limit
+                                  (tt)
+================================= ========= ======= ======= ======= ========= =============
+VNEG at the high load (V)         -0.1992   -0.1989 -0.1997 -0.1958 -0.1948   -0.2 +- 0.025
+VNEG at 20 uA (V)                 -0.2020   -0.2041 -0.2049 -0.2026 -0.2023   -0.2 +- 0.025
+high load (uA)                    276       276     263     286     286
+ripple at the high load (mV pp)   5.95      4.73    6.90    3.94    4.43      1
+ripple at 20 uA (mV pp)           4.80      3.39    4.56    3.03    3.30      1
+ripple about the mean (mV pp)     5.90      4.67    6.59    3.84    4.38      1
+P at the high load (V)            -0.939    -1.019  -0.858  -1.155  -0.897
+supply current, high load (mA)    0.557     0.566   0.515   0.622   0.564     0.8 at tt
+clock period (ns)                 33.2      60.2    70.9    55.7    50.6
+t_rail, 0.1 us ramp (us)          2.03      0.33    0.35    0.33    0.35      2
+largest gate pair (V)             1.294     1.204   1.089   1.322   1.084     1.32
+load step 20 to 300 uA, peak (mV) 65        61      55      66      68
+same, mean over a period (mV)     59.7      46.2    35.7    53.5    58.6
+mean within 1 mV after step (us)  0.73      0.19    0.19    0.20    0.21
+mean shift 20 to 300 uA (mV)      2.66      5.06    3.49    6.58    7.32
+timepoints per us                 4488      3039    2690    3297    3290
+================================= ========= ======= ======= ======= ========= =============
 
-The lines on the mean over one clock period come from a later run of the same cell with
-the present bench (clock period 33.2 ns at tt and 38.8 ns at ss_cold). The ripple about the mean is from a
-last run at tt after its window was moved clear of the step at 5.1 us. That run took
-126.7 s of user time at tt for both transients (10.1 us and 22.5 us). The CPU time of
-10.1 us at tt is 45 s of one thread, from a hand run of the same bench
-deck with an earlier cell that differs in the amplifier, shunt and divider capacitor sizes
-(45227 timepoints).
+t_rail after the 20 us ramp is below zero at every corner (VNEG is in its band before the
+ramp ends). The largest gate pair at every corner is now the pre-driver's output preb to
+VSS (at ff, 1.08 V preb to clk). The pump switches' pairs, which set the figure in the
+first cut, reach 1.296 V at ff_hot during start-up and 1.274 V in steady state (hand run
+below). The mean shift from 20 to
+300 uA doubled because the narrower input pair has less gain. The first cut's figures
+at ss_cold and ff_hot were 11.3 and 4.92 mV of ripple, 1.151 and 1.372 V of gate pair
+and 3866 and 4797 timepoints per us.
+
+Start-up in the whole IP
+------------------------
+
+The startup bench measures the time from the end of the supply ramp until VNEG stays
+within 10 % of -VMID/2, in the whole IP at maximum control, after ramps of 5 us and
+0.1 us. With the first-cut rail CI measured 5.14 us at tt.
+
+What held VNEG back was the set-point divider, not the load. Hand runs of a copy of the
+startup deck with zero-volt meters in series with xfeed, xshunt and the buffer's output
+NMOS xon, run by ngspice directly with the corner's model sections, gave at tt after the
+0.1 us ramp: VNEG at -0.229 V 2 us after the ramp and creeping back at about 0.3 mV per
+100 ns, with sense held at +0.5 mV by the amplifier while the resistors alone would put it
+at -19.6 mV. That is charge left on C2 (then 2.7 pF) by the start-up transient, which
+decayed with R2 C2 = 5.4 us, so VNEG stayed more than 10 % too negative until 5.1 us.
+The same runs gave 5.14 us at tt and 4.53 us at ff_hot after the 0.1 us ramp, and 2.94
+and 2.60 us after the 5 us ramp.
+
+The whole IP's load shows too, but briefly. While the WELL loop settles, xon draws up to
+374 uA at tt (297 uA at ss_cold) and the buffer's follower sinks take 50 uA more from
+VNEG, which exceeds the feed (436 uA at tt, 345 uA at ss_cold). The shunt then turns off
+and VNEG rises for about 0.3 us at tt (to -0.106 V) and 0.8 us at ss_cold (to -0.145 V),
+until WELL settles. In steady state xon carries 242 uA at tt and 250 uA at ss_cold, which
+leaves the shunt 133 and 45 uA.
+
+================================================ ======= ====== ======== ==========
+Run (whole IP, startup deck)                     corner  ramp   t_rail   source
+                                                                (us)
+================================================ ======= ====== ======== ==========
+first-cut cell                                   tt      0.1 us 5.14     hand run
+same                                             tt      5 us   2.94     hand run
+same                                             ff_hot  0.1 us 4.53     hand run
+same                                             ff_hot  5 us   2.60     hand run
+C1 0.2 pF, C2 0.54 pF, input pair 4u/4u          tt      0.1 us 1.94     hand run
+and C2 0.66 pF, shunt gate 0.75 pF               ss_cold 0.1 us 2.21     hand run
+same                                             ff_hot  0.1 us 1.76     hand run
+present cell, both ramps                         tt      worst  1.60     signoff sim
+same                                             ss_cold worst  2.00     signoff sim
+same                                             ff_hot  worst  1.73     signoff sim
+same                                             ff 1.08 worst  1.91     signoff sim
+================================================ ======= ====== ======== ==========
+
+The hand runs are ``mk.sh NAME CORNER RAMPS CELLS`` in /work/runs/rail/hand, outside the
+project. The signoff runs are ``signoff sim signoff/txmixer.toml startup --corner C
+--out /work/runs/rail/su_C_b`` (and ``--corner ff_hot --at vdd=1.08``). The bias cell's
+t_on in the same runs is 0.35, 0.41, 0.50 and 0.84 us.
+
+The ctrl bench on the present cell (``signoff sim signoff/txmixer.toml ctrl --corner C
+--out /work/runs/rail/ctrl_C_b``) gives well_room_v 0.226, 0.103 and 0.357 V,
+veb_err_mv 0.82, 1.10 and 2.86 mV and vneg_v -0.198, -0.196 and -0.192 V at tt, ss_cold
+and ff_hot. The rail carries full bleed at ss_cold.
+
+Pump attempts
+-------------
+
+These ran on a shortened copy of the bench outside the project (300 uA from the NMOS
+mirror load until 2.6 us, 20 uA until 3.6 us, 300 uA again until 5 us, the same supply
+ramp and corner models, maximum step 2 ns), run by ngspice directly as ``rail.sh NAME
+CORNER CELL "" step.sp`` in /work/runs/rail/hand. Ripple is pp over 2.1 to 2.6 us, the
+gate pair is the largest of A to B, A or B to VSS and A or B to P over the whole run, and
+timepoints count the whole 5 us. Every row below has the compensated divider of the
+present cell, except the first-cut row at ff_hot, whose ripple still holds the slow
+start-up tail. Drivers are given as PMOS/NMOS width, switches as the PMOS switch width.
+
+============================================== ======= ======= ====== ===== ====== ======
+Run (short bench, hand run)                    corner  ripple  P (V)  P pp  pair   points
+                                                       (mV pp)               (V)    per us
+============================================== ======= ======= ====== ===== ====== ======
+first-cut cell                                 ff_hot  10.0    -1.074 0.397 1.373  4715
+first-cut pump (drivers 24/10, switches 20)    tt      7.85    -0.939 0.384 1.295  4405
+same                                           ss_cold 10.5    -0.747 0.427 1.151  3808
+drivers 12/16                                  ff_hot  7.58    -1.070 0.312 1.365  4630
+and switches 40                                tt      7.88    -0.938 0.323 1.194  4732
+same                                           ss_cold 11.1    -0.739 0.425 1.060  4027
+same                                           ff_hot  7.46    -1.075 0.323 1.308  5107
+and switches 60                                ff_hot  7.43    -1.071 0.330 1.286  5217
+drivers 6/16, switches 40                      ff_hot  7.75    -1.027 0.277 1.256  5137
+same                                           ss_cold 32.3    -0.527 0.470 1.020  3967
+and half clock, flying caps x2                 tt      13.1    -0.872 0.365 1.115  2622
+same                                           ff_hot  10.3    -1.042 0.310 1.260  2778
+drivers 12/16, switches 40, half clock, x3     tt      8.28    -0.992 0.279 1.182  2597
+same                                           ss_cold 10.2    -0.817 0.344 1.038  2271
+same                                           ff_hot  7.38    -1.131 0.268 1.329  2778
+same with switches 80                          ff_hot  7.48    -1.133 0.283 1.296  2887
+drivers 12/16, switches 40, half clock, x4     tt      6.86    -1.009 0.238 1.167  2588
+same with switches 80                          tt      6.70    -1.017 0.243 1.152  2727
+same                                           ss_cold 7.24    -0.854 0.285 1.013  2411
+same                                           ff_hot  6.25    -1.152 0.247 1.283  2908
+and the smaller first ring capacitor           tt      6.51    -1.020 0.227 1.166  3008
+and the amplifier's well on its tail (present) ff_hot  4.82    -1.155 0.233 1.296  3254
+============================================== ======= ======= ====== ===== ====== ======
+
+What the runs show:
+
+* At a clock edge the driver sees only the series of the flying capacitor and the plate's
+  small parasitics, so clk and the plate jump by most of a swing within 0.1 ns whatever
+  the driver's size. The rising plate then stalls above VSS (0.16 V at ff_hot in the first
+  cut) until its PMOS switch has taken the droop charge, and the falling plate is already
+  at -VDD. A weaker pull-up and a wider PMOS switch lower the stall, a larger flying
+  capacitor lengthens it, and the pull-up cannot go below about 12 um because at ss_cold
+  clk then fails to reach VDD within the phase (P at -0.53 V with 6 um).
+* The worst pair of the short bench falls in the first 0.3 us, while P is still charging;
+  in steady state the present pump's pair at ff_hot is 1.274 V.
+* Timepoints per edge stay near 60 whatever the edge rate, because the step control
+  scales with the edge, so only fewer edges per us cut the count. Halving the clock cut
+  the count per us by about 40 %.
+* At half the clock with the same droop (flying caps x2) VNEG's ripple rose by 1.7 times.
+  The ripple tracks P's sawtooth through the feed into the shunt's 1/gm, and the hold
+  capacitor filters less at the lower frequency, so the flying capacitors went to x4,
+  which lowers P's sawtooth to 0.24 V pp and the ripple below the first cut's.
+
+Ring start. With the project's reltol of 1e-4 the ring starts in every run above. With
+reltol 1e-3 and a 20 ns maximum step (hand runs of the short bench at tt, ``coarse.sp``)
+neither the first-cut cell nor the present pump with equal ring capacitors started within
+5 us. With the smaller first capacitor the ring started, and that run then stopped at
+0.28 us with a time step too small in the pump well's isolbox diode, which belongs to the
+looser tolerance. With a 5 ns maximum step both started.
+
+CPU time in the whole IP. The hand run of the startup deck after the 0.1 us ramp at tt
+(6.1 us) took 158 s of one thread and 28782 timepoints with the first-cut pump and the
+compensated divider, and 123 s and 19293 timepoints with the present cell, so a
+microsecond of the whole IP costs about 20 s instead of 26 s. The rest of the IP and the
+20 ns step limit between edges hold the saving in CPU time below that in timepoints.
 
 Not met yet
 -----------
 
-Ripple. VNEG carries 4 to 11 mV at twice the pump frequency against 1 mV. About 4 mV of
-the feed's gate-to-P error remains, and the feed's drain junction and overlap couple P's
-steps straight into VNEG, roughly 75 fF against the 9.6 pF hold. A cascode on the feed
-(tried with its gate on VSS) leaves the feed in triode at ss_cold, so it needs a gate
-bias just above VSS.
+Ripple. VNEG carries 3.9 to 6.9 mV pp against 1 mV, at twice the pump frequency. About
+4 mV of the feed's gate-to-P error remains, and the feed's drain junction and overlap
+couple P's steps straight into VNEG, roughly 75 fF against the 9.6 pF hold. A cascode on
+the feed (tried with its gate on VSS) leaves the feed in triode at ss_cold, so it needs a
+gate bias just above VSS. P now sits 0.11 V lower at ss_cold than in the first cut, which
+gives such a cascode that much more room. The pump tones at the LO sidebands now sit at
+plus and minus 14 to 20 MHz; conv was not run on this cell.
 
-Oxide at ff_hot. The switches' gate-to-drain pair (B to A) reaches 1.372 V at ff_hot, 52 mV
-above VDD. At a clock edge A rises by the full swing from its drooped low level before
-the PMOS switch pulls it to VSS, while B has already fallen to -VDD. Less droop (more
-flying capacitance) or slower driver edges against stronger PMOS switches reduce it.
+Largest gate pair at ff_hot. The pump switches are at 1.296 V, but the pre-driver's output
+preb rises 2.1 mV above VDD for about 0.2 ns when its input pre rises, through the
+overlap capacitance of its own devices, so preb to VSS reads 1.3221 V against 1.32 V. pre
+reaches 1.32026 V the same way. Every node that swings from rail to rail sits at the limit
+when VDD is 1.32 V, so this is a kick of a fraction of a millivolt to two, not a stress
+of the pump. It stays listed.
 
-Start-up. t_rail from the 0.1 us ramp was 2.03 us at tt and 3.06 us at ss_cold against
-2 us, from a slow tail after VNEG first reaches its level. The tail was the set-point
-divider: its capacitors did not count the amplifier's input on the sense node, so the
-divider's ratio at high frequency differed from its 2/3 at DC, and the mismatch left a
-pole-zero pair near 1 us. With C1 at 1.0 pF and C2 at 2.7 pF (twice C1 plus the input)
-the rail bench gives 0.76 us at tt, 0.39 us at ss_cold and 2.09 us at ff_hot (hand runs,
-``signoff sim signoff/txmixer.toml rail --corner C``); the figures table above is from
-before that change. The ripple and the oxide figure did not move.
+CPU time. About 3000 timepoints per us in the rail bench (2690 to 3297 over the corners)
+against 4488 in the first cut.
 
-Load step. The step of 280 uA in 10 ns moves VNEG by 60 to 69 mV at once, because the
-shunt's gate is held by the 1.5 pF and only the shunt's own V_GS absorbs the step. The
-bench now also reads the loop on VNEG averaged over one clock period, which removes the
-pump ripple: the clock period is taken from ten rising edges of clk before the step, and
-the running mean comes from the integral of VNEG on the uniform grid of the tran step.
-It prints the peak of the mean after the step (step_mean_excursion_mv), the shift of the
-mean from 20 uA to 300 uA (step_mean_shift_mv), the time until the mean stays within
-1 mV of its final value (step_settle_us) and the ripple left around the mean at 300 uA
-(ripple_about_mean_mv). The mean settles within 1 mV in 0.73 us at tt and 0.44 us at
-ss_cold with no ringing beyond that band, so the shunt loop is stable at both. ff_hot
-has not been run with these lines.
+Load step. The step of 280 uA in 10 ns moves VNEG by 55 to 68 mV at once, because the
+shunt's gate is held by its capacitor and only the shunt's own V_GS absorbs the step. The
+mean over one clock period settles within 1 mV in 0.19 to 0.21 us with no ringing beyond
+that band at all four corners.
 
-Pump strength at ss_cold. The feed is a fixed copy of 420 uA, 1.4 times the 300 uA load,
-and P sits at -0.747 V at ss_cold with the high load, so the feed keeps about 0.5 V of
-V_DS and the pump delivers the whole feed current. The bench does not print the feed
-current itself yet.
+Attempts on the ripple, first cut
+---------------------------------
 
-CPU time. About 4500 timepoints per us and 45 s per 10 us at tt, against about 15 s.
-Most points sit on the 1 ns around each clock edge (steps of 3 to 30 ps).
-
-Attempts on the ripple
-----------------------
-
-The attempts below ran on a shortened copy of the bench outside the project (300 uA
-from the NMOS mirror load until 3.1 us, 50 uA until 4.6 us, 300 uA again until 6.1 us,
-the same supply ramp and corner models), on the schematic. Their ripple figures take
-pp over 0.5 us windows and so hold some slow settling too, and they compare only with
-each other. None of the three changes is in the cell.
+The attempts below ran on the first-cut cell and a shortened copy of the bench outside
+the project (300 uA from the NMOS mirror load until 3.1 us, 50 uA until 4.6 us, 300 uA
+again until 6.1 us, the same supply ramp and corner models), on the schematic. Their
+ripple figures take pp over 0.5 us windows and so hold some slow settling too, and they
+compare only with each other. None of the three changes is in the cell.
 
 ============================================ ======= ======= ======= ======== ========
 Run (short bench, hand run)                  corner  ripple  ripple  VNEG at  largest
@@ -186,7 +315,7 @@ overshoots. The longer drivers slow the clock edges and bring the switches' gate
 under 1.32 V at ff_hot, but the pump's overlap doubles P's ripple (0.58 V pp at tt) and
 VNEG's with it, and the timepoints per us stay at 4500 to 4900.
 
-What the runs show about the mechanism:
+What those runs showed about the mechanism:
 
 * Within one period VNEG follows P's sawtooth (0.3 V pp) with a ratio of about 1 %,
   in phase and with a lag of a few ns. At the pump frequency VNEG is not a capacitive
@@ -198,9 +327,6 @@ What the runs show about the mechanism:
   impedance. Cutting P's ripple (more flying capacitance, or a MOS reservoir at P) or
   taking the feed's reference from a path that does not move with P acts on the
   cause.
-* Most timepoints (about 58 of every 75) sit within 3 ns of the 60 clock edges per us,
-  and between edges the steps stay near 0.5 ns. Slower driver edges alone did not cut
-  them, because A, B and P still jump when the cross-coupled switches regenerate.
 
-Not run: no mismatch sample, no run of the rail inside the whole IP from this note, and
-no stability run other than the load step.
+Not run: no mismatch sample, no conv or stab run on the present cell, and no stability
+run other than the load step.

@@ -23,8 +23,9 @@ The derivative of each step response is the impulse response, which dies out wit
 T_v = -V_a/V_b and T_i = I_series/(I_injected - I_series), and Middlebrook's combination
 T = (T_v T_i - 1)/(T_v + T_i + 2) removes the error that either injection alone makes
 where the source and load impedances at the break point are alike. txmix/loopgain.py does
-this and finds the unity-gain crossing and the phase there; the pump's ripple lies at
-30 MHz and above, away from the 1 to 10 MHz crossing. The figure lowgain_db is the loop
+this and finds the unity-gain crossing and the phase there; the pump's clock lies at
+14 to 20 MHz and its ripple on VNEG at twice that, above the 1 to 10 MHz crossing (stab
+has not been run on this pump, which replaced one at 30 MHz). The figure lowgain_db is the loop
 gain at 0.2 MHz, the lowest frequency the window resolves, not at DC.
 
 Check against the AC method
