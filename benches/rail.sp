@@ -161,6 +161,14 @@ end
 echo "oxide_max_v = $&oxide"
 echo "oxide worst pair: $oxidepair"
 
+* pump switches alone, gate to drain, source and each other
+let pump_pairs = vecmax(abs(v(xdut.a) - v(xdut.b)))
+let pump_pairs = max(pump_pairs, vecmax(abs(v(xdut.a) - v(vss))))
+let pump_pairs = max(pump_pairs, vecmax(abs(v(xdut.b) - v(vss))))
+let pump_pairs = max(pump_pairs, vecmax(abs(v(xdut.a) - v(xdut.p))))
+let pump_pairs = max(pump_pairs, vecmax(abs(v(xdut.b) - v(xdut.p))))
+echo "oxide_pump_v = $&pump_pairs"
+
 * slow ramp at 300 uA
 alterparam tramp=20u
 reset

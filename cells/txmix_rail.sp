@@ -12,15 +12,17 @@ xquietcap quiet VDD cap_cmim w=26u l=26u ; 1 pF, 6 MHz corner
 
 * current-starved ring, about 15 MHz
 * Each stage charges about 0.3 pF with 20 uA, so the period follows IREF.
-* The edges here are slow and only the buffers sharpen them. The first stage
+* The edges here are slow and only the buffers sharpen them. The last stage
 * has the smaller capacitor: all three nodes start low and rise together when
 * IREF comes up, and with equal stages they can follow the ring's unstable
-* balance point, so the start would hang on numerical noise.
+* balance point, so the start would hang on numerical noise. On ring3 it also
+* brings the clock's duty from 0.47 to 0.48, which lowers the pump tone at the
+* clock frequency; on ring1 it made the duty 0.46.
 xsource1 up1 IREF VDD VDD sg13_lv_pmos w=8u l=2u
 xpull1 ring1 ring3 up1 VDD sg13_lv_pmos w=2u l=0.5u
 xpush1 ring1 ring3 down1 VSS sg13_lv_nmos w=1u l=0.5u
 xsink1 down1 starven VSS VSS sg13_lv_nmos w=4u l=2u
-xtime1 ring1 VSS cap_cmim w=12u l=12u ; smaller, breaks the symmetry at start
+xtime1 ring1 VSS cap_cmim w=14.5u l=14.5u
 xsource2 up2 IREF VDD VDD sg13_lv_pmos w=8u l=2u
 xpull2 ring2 ring1 up2 VDD sg13_lv_pmos w=2u l=0.5u
 xpush2 ring2 ring1 down2 VSS sg13_lv_nmos w=1u l=0.5u
@@ -30,7 +32,7 @@ xsource3 up3 IREF VDD VDD sg13_lv_pmos w=8u l=2u
 xpull3 ring3 ring2 up3 VDD sg13_lv_pmos w=2u l=0.5u
 xpush3 ring3 ring2 down3 VSS sg13_lv_nmos w=1u l=0.5u
 xsink3 down3 starven VSS VSS sg13_lv_nmos w=4u l=2u
-xtime3 ring3 VSS cap_cmim w=14.5u l=14.5u
+xtime3 ring3 VSS cap_cmim w=12u l=12u ; smaller, breaks the symmetry at start
 
 * clock buffers
 * Small first stage, so the slow ring edge costs little crossover current.

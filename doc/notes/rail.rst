@@ -23,11 +23,11 @@ Design
 
 A current-starved three-stage ring runs at 14 to 20 MHz from copies of IREF (period
 60 ns at tt, 71 ns at ss_cold, 56 ns at ff_hot). Each stage charges about 0.3 pF with
-20 uA, so the frequency follows IREF. The first stage's capacitor is smaller than the
-other two. When IREF comes up all three nodes start low and rise together, and with equal
-stages they can ride the ring's unstable balance point, so the start would hang on
-numerical noise. A small inverter, a pre-driver pair and two drivers make the
-complementary clocks clk and clkb (0 to VDD).
+20 uA, so the frequency follows IREF. The last stage's capacitor (on ring3, which the
+buffers tap) is smaller than the other two. When IREF comes up all three nodes start low
+and rise together, and with equal stages they can ride the ring's unstable balance point,
+so the start would hang on numerical noise. A small inverter, a pre-driver pair and two
+drivers make the complementary clocks clk and clkb (0 to VDD).
 
 The pump is the cross-coupled four-transistor negative pump. Two PMOS flying capacitors
 have their wells and diffusions on clk and clkb and their gates as the bottom plates A and
@@ -97,7 +97,7 @@ Figures
 -------
 
 All figures in this table are from the bench ``rail`` on the schematic, run with
-``signoff sim signoff/txmixer.toml rail --corner C --out /work/runs/rail/rail_C_b``
+``signoff sim signoff/txmixer.toml rail --corner C --out /work/runs/rail/rail_C_d``
 (tt, ss_cold, ff_hot, and ``--corner ff_hot --at vdd=1.08`` for ff at 85 C and 1.08 V),
 the rail alone with an NMOS mirror load into VNEG, after a supply ramp of 0.1 us (and
 20 us for t_rail). No figure comes from an operating point. The bench's load mirror gives
@@ -111,29 +111,29 @@ Figure                            first cut tt      ss_cold ff_hot  ff 1.08 V li
 VNEG at the high load (V)         -0.1992   -0.1989 -0.1997 -0.1958 -0.1948   -0.2 +- 0.025
 VNEG at 20 uA (V)                 -0.2020   -0.2041 -0.2049 -0.2026 -0.2023   -0.2 +- 0.025
 high load (uA)                    276       276     263     286     286
-ripple at the high load (mV pp)   5.95      4.73    6.90    3.94    4.43      1
-ripple at 20 uA (mV pp)           4.80      3.39    4.56    3.03    3.30      1
-ripple about the mean (mV pp)     5.90      4.67    6.59    3.84    4.38      1
-P at the high load (V)            -0.939    -1.019  -0.858  -1.155  -0.897
-supply current, high load (mA)    0.557     0.566   0.515   0.622   0.564     0.8 at tt
-clock period (ns)                 33.2      60.2    70.9    55.7    50.6
-t_rail, 0.1 us ramp (us)          2.03      0.33    0.35    0.33    0.35      2
-largest gate pair (V)             1.294     1.204   1.089   1.322   1.084     1.32
-load step 20 to 300 uA, peak (mV) 65        61      55      66      68
-same, mean over a period (mV)     59.7      46.2    35.7    53.5    58.6
+ripple at the high load (mV pp)   5.95      3.98    6.04    3.50    3.51      1
+ripple at 20 uA (mV pp)           4.80      2.99    4.25    2.78    2.74      1
+ripple about the mean (mV pp)     5.90      3.94    5.75    3.44    3.45      1
+P at the high load (V)            -0.939    -1.022  -0.861  -1.157  -0.899
+supply current, high load (mA)    0.557     0.572   0.516   0.621   0.561     0.8 at tt
+clock period (ns)                 33.2      60.2    70.9    55.7    50.5
+t_rail, 0.1 us ramp (us)          2.03      0.33    0.35    0.34    0.36      2
+largest gate pair (V)             1.294     1.205   1.091   1.3226  1.083     1.32
+pump switches' largest pair (V)   1.294     1.146   1.007   1.276   1.021     1.32
+load step 20 to 300 uA, peak (mV) 65        60      55      65      69
+same, mean over a period (mV)     59.7      46.2    35.9    53.6    58.5
 mean within 1 mV after step (us)  0.73      0.19    0.19    0.20    0.21
-mean shift 20 to 300 uA (mV)      2.66      5.06    3.49    6.58    7.32
-timepoints per us                 4488      3039    2690    3297    3290
+mean shift 20 to 300 uA (mV)      2.66      5.05    3.49    6.58    7.31
+timepoints per us                 4488      3029    2651    3272    3292
 ================================= ========= ======= ======= ======= ========= =============
 
 t_rail after the 20 us ramp is below zero at every corner (VNEG is in its band before the
 ramp ends). The largest gate pair at every corner is now the pre-driver's output preb to
-VSS (at ff, 1.08 V preb to clk). The pump switches' pairs, which set the figure in the
-first cut, reach 1.296 V at ff_hot during start-up and 1.274 V in steady state (hand run
-below). The mean shift from 20 to
-300 uA doubled because the narrower input pair has less gain. The first cut's figures
-at ss_cold and ff_hot were 11.3 and 4.92 mV of ripple, 1.151 and 1.372 V of gate pair
-and 3866 and 4797 timepoints per us.
+VSS. The pump switches' pairs, which set the figure in the first cut, reach 1.276 V at
+ff_hot, mostly during start-up. The mean shift from 20 to 300 uA doubled because the
+narrower input pair has less gain. The first cut's figures at ss_cold and ff_hot were
+11.3 and 4.92 mV of ripple, 1.151 and 1.372 V of gate pair and 3866 and 4797 timepoints
+per us.
 
 Start-up in the whole IP
 ------------------------
@@ -170,21 +170,28 @@ same                                             ff_hot  5 us   2.60     hand ru
 C1 0.2 pF, C2 0.54 pF, input pair 4u/4u          tt      0.1 us 1.94     hand run
 and C2 0.66 pF, shunt gate 0.75 pF               ss_cold 0.1 us 2.21     hand run
 same                                             ff_hot  0.1 us 1.76     hand run
-present cell, both ramps                         tt      worst  1.60     signoff sim
+pump of this change, capacitor on ring1          tt      worst  1.60     signoff sim
 same                                             ss_cold worst  2.00     signoff sim
 same                                             ff_hot  worst  1.73     signoff sim
 same                                             ff 1.08 worst  1.91     signoff sim
+present cell, both ramps                         tt      worst  1.60     signoff sim
+same                                             ss_cold worst  2.01     signoff sim
+same                                             ff_hot  worst  1.73     signoff sim
+same                                             ff 1.08 worst  1.89     signoff sim
 ================================================ ======= ====== ======== ==========
 
 The hand runs are ``mk.sh NAME CORNER RAMPS CELLS`` in /work/runs/rail/hand, outside the
 project. The signoff runs are ``signoff sim signoff/txmixer.toml startup --corner C
---out /work/runs/rail/su_C_b`` (and ``--corner ff_hot --at vdd=1.08``). The bias cell's
-t_on in the same runs is 0.35, 0.41, 0.50 and 0.84 us.
+--out /work/runs/rail/su_C_b`` and ``su_C_d`` for the present cell (and ``--corner ff_hot
+--at vdd=1.08``). The bias cell's t_on in the present cell's runs is 0.35, 0.41, 0.50 and
+0.84 us.
 
 The ctrl bench on the present cell (``signoff sim signoff/txmixer.toml ctrl --corner C
---out /work/runs/rail/ctrl_C_b``) gives well_room_v 0.226, 0.103 and 0.357 V,
-veb_err_mv 0.82, 1.10 and 2.86 mV and vneg_v -0.198, -0.196 and -0.192 V at tt, ss_cold
-and ff_hot. The rail carries full bleed at ss_cold.
+--out /work/runs/rail/ctrl_C_d``) gives well_room_v 0.226, 0.103 and 0.357 V,
+veb_err_mv 0.81, 1.16 and 2.89 mV and vneg_v -0.198, -0.196 and -0.192 V at tt, ss_cold
+and ff_hot. The rail carries full bleed at ss_cold. The stab bench at tt (run stab_tt_b,
+with the capacitor on ring1) gave 54.3 and 62.7 degrees at VCTRL 0.2 and 0.6 V, against
+54.8 and 63.0 degrees in CI with the first cut's rail.
 
 Pump attempts
 -------------
@@ -222,8 +229,10 @@ drivers 12/16, switches 40, half clock, x4     tt      6.86    -1.009 0.238 1.16
 same with switches 80                          tt      6.70    -1.017 0.243 1.152  2727
 same                                           ss_cold 7.24    -0.854 0.285 1.013  2411
 same                                           ff_hot  6.25    -1.152 0.247 1.283  2908
-and the smaller first ring capacitor           tt      6.51    -1.020 0.227 1.166  3008
-and the amplifier's well on its tail (present) ff_hot  4.82    -1.155 0.233 1.296  3254
+and the smaller capacitor on ring1             tt      6.51    -1.020 0.227 1.166  3008
+and the amplifier's well on its tail           ff_hot  4.82    -1.155 0.233 1.296  3254
+and the smaller capacitor on ring3 (present)   tt      4.22    -1.022 0.225 1.146  2989
+drivers' gates with 95 fF to VSS each          ff_hot  4.76    -1.148 0.333 1.290  3466
 ============================================== ======= ======= ====== ===== ====== ======
 
 What the runs show:
@@ -236,7 +245,7 @@ What the runs show:
   capacitor lengthens it, and the pull-up cannot go below about 12 um because at ss_cold
   clk then fails to reach VDD within the phase (P at -0.53 V with 6 um).
 * The worst pair of the short bench falls in the first 0.3 us, while P is still charging;
-  in steady state the present pump's pair at ff_hot is 1.274 V.
+  in steady state it was 1.274 V at ff_hot with the capacitor on ring1.
 * Timepoints per edge stay near 60 whatever the edge rate, because the step control
   scales with the edge, so only fewer edges per us cut the count. Halving the clock cut
   the count per us by about 40 %.
@@ -247,36 +256,73 @@ What the runs show:
 
 Ring start. With the project's reltol of 1e-4 the ring starts in every run above. With
 reltol 1e-3 and a 20 ns maximum step (hand runs of the short bench at tt, ``coarse.sp``)
-neither the first-cut cell nor the present pump with equal ring capacitors started within
-5 us. With the smaller first capacitor the ring started, and that run then stopped at
+neither the first-cut cell nor the new pump with equal ring capacitors started within
+5 us. With the smaller capacitor on ring1 the ring started, and that run then stopped at
 0.28 us with a time step too small in the pump well's isolbox diode, which belongs to the
-looser tolerance. With a 5 ns maximum step both started.
+looser tolerance. With the smaller capacitor on ring3 (present cell) the ring started and
+the run went through all 5 us (VNEG -0.2046 V at 300 uA). With a 5 ns maximum step the
+equal ring also started. Only the start is read from these runs.
 
-CPU time in the whole IP. The hand run of the startup deck after the 0.1 us ramp at tt
+Pump tone and duty. The clock's duty sets a component of VNEG at the clock frequency,
+because the two pump phases then deliver unequal charge. The short bench at tt, with
+VNEG's components taken over whole clock periods between 1.5 and 2.55 us, gave:
+
+============================================ ====== ======== ========
+Ring (short bench, hand run, tt)             duty   VNEG at  VNEG at
+                                                    clock    2 x clock
+                                                    (mV)     (mV)
+============================================ ====== ======== ========
+first-cut pump, 33.2 ns                      0.473  0.59     2.19
+new pump, equal capacitors, 67.3 ns          0.473  0.59     1.72
+smaller capacitor on ring1, 60.2 ns          0.460  0.86     1.41
+smaller capacitor on ring2, 60.2 ns          0.475  0.45     1.40
+smaller capacitor on ring3, 60.2 ns          0.481  0.19     1.45
+============================================ ====== ======== ========
+
+The capacitor therefore sits on ring3.
+
+conv at tt (``signoff sim signoff/txmixer.toml conv --corner tt --samples 0 --out
+/work/runs/rail/conv_tt_d``) prints spur_dbc -34.4 dBc at 925 MHz (-34.8 dBc at 875 MHz
+with the capacitor on ring1, run conv_tt_b), where the CI run of the first cut printed
+-43.3 dBc (at 1825 MHz in a conv run of the first cut outside this work). That jump is mostly not the pump. The measure sums the three bins
+around the strongest free bin, and next to 925 MHz lies the 920 MHz bin, which holds the
+Hann leakage of the mixer's own product at 915 MHz (LO plus three times the baseband,
+-28.7 dBc). Read bin by bin, 920 MHz is at -34.8 dBc in this run and at -34.4 dBc in a
+conv run of the first cut at tt (/work/runs/t1/conv, made outside this work), while
+the pump's own bins at 925 and 930 MHz read -46.3 and -48.8 dBc here against -49.3 and
+-53.7 dBc there. With the slower pump its tones sit closer to the sidebands, so the
+strongest free bin is now one next to a product, where the first cut's was at 1825 MHz.
+
+CPU time. The rail bench's deck, run by ngspice directly at tt (both transients, 10.1 and
+22.5 us), took 99.4 s of one thread with the first-cut cell and 68.7 s with the present
+cell with the capacitor on ring1. In the whole IP, the hand run of the startup deck after the 0.1 us ramp at tt
 (6.1 us) took 158 s of one thread and 28782 timepoints with the first-cut pump and the
-compensated divider, and 123 s and 19293 timepoints with the present cell, so a
+compensated divider, and 123 s and 19293 timepoints with the capacitor on ring1, so a
 microsecond of the whole IP costs about 20 s instead of 26 s. The rest of the IP and the
 20 ns step limit between edges hold the saving in CPU time below that in timepoints.
 
 Not met yet
 -----------
 
-Ripple. VNEG carries 3.9 to 6.9 mV pp against 1 mV, at twice the pump frequency. About
+Ripple. VNEG carries 3.5 to 6.0 mV pp against 1 mV, mostly at twice the pump frequency. About
 4 mV of the feed's gate-to-P error remains, and the feed's drain junction and overlap
 couple P's steps straight into VNEG, roughly 75 fF against the 9.6 pF hold. A cascode on
 the feed (tried with its gate on VSS) leaves the feed in triode at ss_cold, so it needs a
 gate bias just above VSS. P now sits 0.11 V lower at ss_cold than in the first cut, which
 gives such a cascode that much more room. The pump tones at the LO sidebands now sit at
-plus and minus 14 to 20 MHz; conv was not run on this cell.
+plus and minus 14 to 20 MHz and twice that (conv, above).
 
-Largest gate pair at ff_hot. The pump switches are at 1.296 V, but the pre-driver's output
-preb rises 2.1 mV above VDD for about 0.2 ns when its input pre rises, through the
-overlap capacitance of its own devices, so preb to VSS reads 1.3221 V against 1.32 V. pre
-reaches 1.32026 V the same way. Every node that swings from rail to rail sits at the limit
-when VDD is 1.32 V, so this is a kick of a fraction of a millivolt to two, not a stress
-of the pump. It stays listed.
+Largest gate pair at ff_hot. The pump switches are at 1.276 V, but the pre-driver's output
+preb rises 2.6 mV above VDD for about 0.2 ns when its input pre rises, through the
+overlap capacitance of its own devices, so preb to VSS reads 1.3226 V against 1.32 V
+(2.1 mV in the short bench with the capacitor on ring1). 95 fF of cap_cmim on pre and
+preb (last row of the pump attempts) cut the kick only to 1.5 mV and raised P's sawtooth
+from 0.23 to 0.33 V pp, so they are not in the cell. pre reaches 1.32026 V the same way.
+Every node that swings from rail to rail sits at the limit when VDD is 1.32 V, so this is
+a kick of a fraction of a millivolt to about three, not a stress of the pump. It stays
+listed.
 
-CPU time. About 3000 timepoints per us in the rail bench (2690 to 3297 over the corners)
+CPU time. About 3000 timepoints per us in the rail bench (2651 to 3292 over the corners)
 against 4488 in the first cut.
 
 Load step. The step of 280 uA in 10 ns moves VNEG by 55 to 68 mV at once, because the
