@@ -66,8 +66,8 @@ node is VNEG itself, after every filter. A 9.6 pF cap_cmim holds VNEG.
 The compensation is kept small on purpose. With the loop closed, sense sits at VSS, so
 any charge that start-up leaves on C2 decays only through R2, with R2 C2 = 1.3 us. The
 input's gate capacitance changes while the pair is driven hard, so some such charge is
-always left. C2 is twice C1 plus the 0.13 pF of input and resistor ends at sense, which
-keeps the divider's ratio from VNEG at 2/3 at every frequency (a 35 mV load step moves
+always left. C2 is twice the sum of C1 and the 0.13 pF of input and resistor ends at
+sense, which keeps the divider's ratio from VNEG at 2/3 at every frequency (a 35 mV load step moves
 sense by 0.67 of it, hand run at tt).
 
 The feed and the amplifier take their bias from a copy of IREF filtered by 25 kohm of
