@@ -200,6 +200,20 @@ def test_mixer_products_are_not_spurs():
     assert largest_spur(spur_record(0.0, 1.3e9)).dbc < -150
 
 
+@pytest.mark.parametrize("spur_hz", [928.3e6, 872.5e6])
+def test_spur_beside_strong_baseband_products(spur_hz):
+    # third- and fifth-order products of the baseband at -20 and -30 dBc
+    record = spur_record(1e-3, spur_hz)
+    time = record.time
+    values = record.values + 0.01 * np.cos(2 * np.pi * (LO_HZ + 15e6) * time + 0.7)
+    values += 0.01 * np.cos(2 * np.pi * (LO_HZ - 15e6) * time - 0.2)
+    values += 0.00316 * np.cos(2 * np.pi * (LO_HZ + 25e6) * time + 2.0)
+    values += 0.00316 * np.cos(2 * np.pi * (LO_HZ - 25e6) * time)
+    spur = largest_spur(Record("synthetic", time, values, record.step))
+    assert spur.dbc == pytest.approx(-40.0, abs=0.3)
+    assert spur.frequency_hz == pytest.approx(spur_hz, abs=5e6)
+
+
 def test_spur_record_too_short_fails():
     with pytest.raises(WaveformError):
         largest_spur(spur_record(1e-3, 1.3e9, stop=150e-9))

@@ -162,42 +162,76 @@ def sidebands(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, load=LOAD_OHMS):
 
 
 def largest_spur(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, band=(0.1e9, 2.0e9),
-                 products=3, harmonics=2):
+                 products=5, harmonics=2):
     """Strongest tone in the band that is not a product of the LO and the baseband, against the wanted sideband.
 
     The known tones (n LO + k f_bb for n up to harmonics and |k| up to products)
-    fall on bins of the coherent window; every bin within one of them is left out.
-    Anything else, a pump spur that is not coherent with the window among them, is
-    read through a Hann window as the power of its three nearest bins.
+    fall exactly on bins of the coherent window. They are taken out bin by bin to
+    find the strongest other tone under a Hann window, and that tone's frequency
+    and amplitude then come from a least-squares fit of the record to it and all
+    known tones together, so a product beside it neither adds to it nor takes
+    from it. A spur within half a bin of a known tone is lost with it.
     """
     samples = last_window(record)
     count = len(samples)
     resolution = 1.0 / (count * record.step)
     if resolution > baseband_hz:
         raise WaveformError(f"{record.source}: {resolution:.4g} Hz bins cannot resolve the {baseband_hz:.4g} Hz baseband")
-    # periodic Hann, so a coherent tone stays within its own bin and the two beside it
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft(samples * window)
-    # Hann: coherent gain 1/2, and three bins hold the power of a tone
-    power = np.abs(spectrum) ** 2
-    frequencies = np.arange(len(spectrum)) * resolution
-
-    allowed = (frequencies >= band[0]) & (frequencies <= band[1])
+    frequencies = np.fft.rfftfreq(count, record.step)
+    known_bins = set()
     for order in range(harmonics + 1):
         for offset in range(-products, products + 1):
             known = order * lo_hz + offset * baseband_hz
-            allowed &= np.abs(frequencies - known) > 1.5 * resolution
+            if 0 <= known <= frequencies[-1]:
+                known_bins.add(int(round(known / resolution)))
+    known_bins = sorted(known_bins)
+
+    # Under a Hann window a coherent product also fills the bins beside its own,
+    # where a -35 dBc third-order product once read as a spur, so the products
+    # leave the record before the window is applied.
+    coherent = np.fft.rfft(samples)
+    coherent[known_bins] = 0.0
+    residual = np.fft.irfft(coherent, n=count)
+
+    # periodic Hann: coherent gain 1/2, and three bins hold the power of a tone
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft(residual * window)) ** 2
+
+    allowed = (frequencies >= band[0]) & (frequencies <= band[1])
+    allowed[known_bins] = False
     if not allowed.any():
         raise WaveformError(f"{record.source}: no free bin in the spur band")
 
     candidates = np.where(allowed)[0]
     peak = candidates[int(np.argmax(power[candidates]))]
-    around = power[max(peak - 1, 0):peak + 2].sum()
-    # equivalent noise bandwidth of Hann is 1.5 bins, coherent gain 0.5
-    peak_volts = math.sqrt(around / 1.5) * 2.0 / (count * 0.5)
     wanted = abs(amplitude(samples, record.step, lo_hz + baseband_hz))
     # a dead output has no sideband to refer to: nan, which the caller refuses
     if wanted <= 0:
         return Spur(float(frequencies[peak]), math.nan)
-    dbc = 20.0 * math.log10(peak_volts / wanted) if peak_volts > 0 else -math.inf
-    return Spur(float(frequencies[peak]), dbc)
+    if power[peak] <= 0:
+        return Spur(float(frequencies[peak]), -math.inf)
+    frequency, spur_volts = _fit_tone(samples, record.step, frequencies[known_bins], frequencies[peak], resolution)
+    dbc = 20.0 * math.log10(spur_volts / wanted) if spur_volts > 0 else -math.inf
+    return Spur(frequency, dbc)
+
+
+def _fit_tone(samples, step, known_hz, guess_hz, resolution, points=101):
+    """Frequency and peak amplitude of one tone near guess_hz, fitted with the known tones, a DC term and a slope."""
+    time = np.arange(len(samples)) * step
+    columns = [np.ones_like(time), time / time[-1]]
+    for frequency in known_hz:
+        if frequency > 0:
+            columns += [np.cos(2 * np.pi * frequency * time), np.sin(2 * np.pi * frequency * time)]
+    # the known tones once, by an orthonormal basis of their columns
+    basis, _ = np.linalg.qr(np.column_stack(columns))
+    left = samples - basis @ (basis.T @ samples)
+    best = None
+    for frequency in np.linspace(guess_hz - resolution, guess_hz + resolution, points):
+        tone = np.column_stack([np.cos(2 * np.pi * frequency * time), np.sin(2 * np.pi * frequency * time)])
+        tone -= basis @ (basis.T @ tone)
+        coefficients, _, _, _ = np.linalg.lstsq(tone, left, rcond=None)
+        rest = left - tone @ coefficients
+        error = float(rest @ rest)
+        if best is None or error < best[0]:
+            best = (error, float(frequency), float(np.hypot(coefficients[0], coefficients[1])))
+    return best[1], best[2]
