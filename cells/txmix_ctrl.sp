@@ -74,7 +74,10 @@ xsb2 nsb nsb VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 * Its 40 uA sink is mirrored from a 10 uA diode on VNEG, so it carries the same current
 * whatever the rail's level and pulls the output gate down to the rail at the bottom
 * of the span; with 10 uA the loop error there was 4.3 mV at tt.
-xfo VDD o1 g2 VSS sg13_lv_nmos w=10u l=0.5u ng=2
+* The follower is narrow so that its V_GS keeps o1 above 0.3 V at the bottom of the span.
+* At 10 um it let o1 fall to 0.17 V at the bottom at ff_hot, where the cascode xac2
+* leaves saturation and the first stage's gain drops from about 200 to 14.
+xfo VDD o1 g2 VSS sg13_lv_nmos w=3u l=0.5u ng=1 ; at 40 uA, V_GS 0.1 to 0.13 V above that of a 10 um device
 xcn3 nbneg ICTRL VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xndneg nbneg nbneg VNEG VNEG sg13_lv_nmos w=10u l=1u ng=2
 xfob g2 nbneg VNEG VNEG sg13_lv_nmos w=40u l=1u ng=8
