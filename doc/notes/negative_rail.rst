@@ -127,3 +127,135 @@ conv on the schematic, before the signed-off run):
 The rail's ripple is still 3.9 to 6.9 mV (5 to 11 mV in the first cut), and through the
 output NMOS it reaches WELL and shows as tones at the sidebands plus and minus the pump
 frequency. The rail's note lists what was tried.
+
+Loop error at the bottom of the span
+------------------------------------
+
+With the output devices in their own p-well the loop error (SCM less Y) was still
+4.16 mV at ff_hot against the 2 mV of ctrl_veb_error, all of it at the bottom of the
+span (0.32 mV at the top). The output NMOS does not leak past the pull-up there. It
+carries the pull-up's 72 uA plus 4 uA of well current at a V_GS of only 0.14 V, because
+at ff and 85 C its threshold is low, and the follower holds o1 one V_GS (0.26 V) above its
+gate. That puts o1 at 0.17 V, where the cascode xac2 has 25 mV of V_DS and the first
+stage's gain has fallen from about 200 to 14.
+
+.. list-table:: Buffer at VCTRL 0.2 V before the change (scratch copy of the ctrl deck, node
+   averages over 4.5 to 5 us, hand runs on the schematic)
+   :header-rows: 1
+
+   * - Node or device
+     - tt
+     - ss_cold
+     - ff_hot
+   * - o1 / o1x (V)
+     - 0.327 / 0.585
+     - 0.510 / 0.730
+     - 0.174 / 0.458
+   * - m1, the cascode's source (V)
+     - 0.264
+     - 0.335
+     - 0.150
+   * - g2 / VNEG (V)
+     - -0.008 / -0.223
+     - 0.087 / -0.215
+     - -0.083 / -0.220
+   * - xon, current / pull-up current (uA)
+     - 60.5 / 58.9
+     - 49.4 / 48.5
+     - 76.1 / 71.9
+   * - loop error (mV)
+     - 0.97
+     - 1.18
+     - 4.16
+
+The first stage's gain comes from a DC sweep of txmix_ctrl alone at ff_hot with WELL held
+at 0.339 V, VNEG at -0.22 V and ideal bias currents (hand run). SCM less Y had to be
+4.4 mV to hold o1 at 0.17 V, which is the error that the ctrl bench shows, and the gain
+there was 14 V/V against 195 V/V at o1 = 0.39 V.
+
+The smaller errors at the other corners have a second source. The pair's two drains sit
+apart (o1x less o1 is 0.26 V at tt), and through the pair's channel-length modulation the
+error moves by 5 to 10 mV per volt of that difference. Both are mended by raising o1 at
+the bottom of the span.
+
+Fix. The follower xfo is now 3 um wide instead of 10 um, which raises its V_GS at 40 uA by
+0.10 to 0.13 V (a diode-connected device at 40 uA, hand run at tt, ss and ff), so o1 stays
+above 0.3 V at the bottom of the span and comes closer to o1x at the top. The pull-up
+stays at 60 uA, so the rail carries nothing more. The narrower follower has less gm, and
+with the output gate's capacitance that costs about 2 degrees of phase margin at the bottom
+of the span at ff_hot. Halving the output NMOS in width and length (75 um by 0.5 um, the
+same W/L and a quarter of the gate) gave those degrees back, but at ss_cold and full bleed,
+where it has only 0.12 V of V_DS, the short device lost loop gain (10 dB at 0.2 MHz against
+16 dB) and 6 degrees of margin, so it was not kept.
+
+.. list-table:: Variants tried (scratch copies of txmix_ctrl in the ctrl and stab decks,
+   hand runs on the schematic; loop error at VCTRL 0.2 / 0.6 V in mV, phase margin in
+   degrees)
+   :header-rows: 1
+
+   * - Variant
+     - error, ff_hot
+     - error, ff, 85 C, 1.08 V
+     - error, ss_cold
+     - margin, ff_hot, 0.2 V
+     - margin, ss_cold, 0.6 V
+   * - before (xfo 10 um, xon 150 um by 1 um)
+     - 4.16 / 0.32
+     - not run
+     - 1.18 / 0.72
+     - 50.8
+     - 55.4
+   * - xfo 2 um
+     - -0.27 / -0.90
+     - -0.41 / -1.59
+     - 0.26 / -0.67
+     - 48.6
+     - not run
+   * - xfo 2 um, xon 75 um by 0.5 um
+     - -0.56 / -1.24
+     - not run
+     - not run
+     - 50.7
+     - not run
+   * - xfo 4 um, xon 75 um by 0.5 um
+     - 0.04 / -0.62 (1)
+     - -0.08 / -1.14
+     - 0.33 / -0.59
+     - 51.1
+     - 49.6 (2)
+   * - xfo 3 um (kept)
+     - 0.16 / -0.54
+     - 0.05 / -0.97
+     - 0.60 / -0.10
+     - 48.9
+     - 59.4
+
+(1) ``signoff sim signoff/txmixer.toml ctrl --corner ff_hot``, and (2) ``signoff sim
+signoff/txmixer.toml stab --corner ss_cold`` with the new feed of V_mid's junction as
+well; both outside CI. The margin before the change at ss_cold, 0.6 V was 54.0 degrees in
+the CI run of 88e9ce4 and 55.4 in the scratch deck.
+
+The kept circuit on the schematic, outside CI, with the new feed of V_mid's junction in
+the bias cell as well (design note on V_mid). Loop error from ``signoff sim
+signoff/txmixer.toml ctrl --corner C`` (the crossing with ``--at vdd=1.08``), phase margin
+from ``signoff sim signoff/txmixer.toml stab --corner C``:
+
+=========================== ================ ============ ============= ============
+Corner                      error 0.2 / 0.6  WELL room    V_mid         margin 0.2 /
+                            V (mV)           (V)          (V)           0.6 V (deg)
+=========================== ================ ============ ============= ============
+tt                          0.21 / -0.32     0.238        0.3990        STAB_TT
+ss_cold                     0.61 / -0.10     0.116        0.3940        STAB_SS
+ff_hot                      see above        0.368        0.3943        49.1 / 63.4
+ff, 85 C, 1.08 V            0.06 / -0.96     0.140        0.3925        not run
+=========================== ================ ============ ============= ============
+
+WELL at full bleed at ss_cold is -0.091 V (well_forward_bias, at least -0.3 V). The ff_hot
+ctrl run of the kept circuit was not made with sign-off; its figures are the hand run in the
+table of variants (0.16 / -0.54 mV), and the scratch decks reproduced the sign-off runs
+of the 4 um variant to the digit at ss_cold and at 1.08 V. The WELL room at ff_hot is
+from that hand run (with the old bias cell), and V_mid there from the 4 um variant's
+sign-off run with the new bias cell.
+
+This was the third attempt on ctrl_veb_error, and it meets the row at every corner with
+about 1 mV of margin.
