@@ -261,9 +261,10 @@ of them before it was built.
      - A 400 MHz ring inside the 30 us control and start-up transients would cost about
        40 CPU hours in CI.
      - serious
-     - Current-starved ring near 30 MHz with slow edges; ctrl runs 8 us per end and
-       startup 10 us after each ramp.
-     - CI run time in the README
+     - Current-starved ring with slow edges and the pump at half its clock, 14 to
+       20 MHz over the corners; ctrl runs 9 us in all and startup 6 us after each
+       ramp.
+     - CI run time in the README, design note on CI time
    * - V7
      - The ripple and filter figures were wrong: an NMOS capacitor at 0.2 V is far
        below its inverted value, and the RC took 20 times off at 800 MHz, not 50.

@@ -231,12 +231,14 @@ where it has only 0.12 V of V_DS, the short device lost loop gain (10 dB at 0.2 
      - 59.4
 
 (1) ``signoff sim signoff/txmixer.toml ctrl --corner ff_hot``, and (2) ``signoff sim
-signoff/txmixer.toml stab --corner ss_cold`` with the new feed of V_mid's junction as
-well; both outside CI. The margin before the change at ss_cold, 0.6 V was 54.0 degrees in
+signoff/txmixer.toml stab --corner ss_cold`` with the beta-following feed of V_mid's
+junction as well; both outside CI. The margin before the change at ss_cold, 0.6 V was 54.0 degrees in
 the CI run of 88e9ce4 and 55.4 in the scratch deck.
 
-The kept circuit on the schematic, outside CI, with the new feed of V_mid's junction in
-the bias cell as well (design note on V_mid). Loop error from ``signoff sim
+The kept circuit on the schematic, outside CI. These runs also carried a feed of V_mid's
+junction that follows the PNP's beta, tried in the bias cell and not kept (design note on
+V_mid), and the rail before its change to half the clock. The CI run in the README gives
+the figures of the circuit as it stands. Loop error from ``signoff sim
 signoff/txmixer.toml ctrl --corner C`` (the crossing with ``--at vdd=1.08``), phase margin
 from ``signoff sim signoff/txmixer.toml stab --corner C``:
 
