@@ -128,14 +128,64 @@ xbn6 SN WELL VDD bleed_unit
 xbr1 REP WELL VDD bleed_unit
 xbr2 REP WELL VDD bleed_unit
 
-* PMOS Gilbert quad
+* PMOS Gilbert quad, 12 units of 12 um a device
 * Each pair sits in its own n-well tied to its common source, which takes the body
 * effect off its V_SG and leaves the input pair its V_SD at 85 C and 1.08 V.
-* 144 um wide: low overdrive for sharp switching from the 0.63 V LO; offsets only move the duty cycle
-xq1 OUTP LOP dp dp sg13_lv_pmos w=144u l=0.2u ng=24
-xq2 OUTN LON dp dp sg13_lv_pmos w=144u l=0.2u ng=24
-xq3 OUTP LON dn dn sg13_lv_pmos w=144u l=0.2u ng=24
-xq4 OUTN LOP dn dn sg13_lv_pmos w=144u l=0.2u ng=24
+* 144 um a device: low overdrive for sharp switching from the 0.63 V LO; threshold offsets only move the duty cycle
+* The kit draws L once an instance (2 nm whatever the width), and a length error leaks
+* LO through the gate capacitance. Each unit is its own instance in the layout's
+* common-centroid array, so the error averages by the root of 12.
+xq1u1 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u2 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u3 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u4 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u5 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u6 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u7 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u8 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u9 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u10 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u11 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq1u12 OUTP LOP dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+
+xq2u1 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u2 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u3 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u4 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u5 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u6 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u7 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u8 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u9 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u10 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u11 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+xq2u12 OUTN LON dp dp sg13_lv_pmos w=12u l=0.2u ng=2
+
+xq3u1 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u2 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u3 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u4 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u5 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u6 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u7 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u8 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u9 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u10 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u11 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq3u12 OUTP LON dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+
+xq4u1 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u2 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u3 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u4 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u5 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u6 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u7 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u8 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u9 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u10 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u11 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
+xq4u12 OUTN LOP dn dn sg13_lv_pmos w=12u l=0.2u ng=2
 
 * LO bias to VSS, 2 kohm
 * 80 times the 25 ohm source of each LO side, so it loads the LO by 0.1 dB

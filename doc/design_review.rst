@@ -157,8 +157,10 @@ of them before it was built.
      - The offset was split by device group (design note on the LO leakage split, run on
        the first-cut core): the quad's length error leaks LO past the switches
        (0.37 mV), against the 0.05 mV that R16 assumed, and the assumed beta error of
-       the junctions gives 0.33 mV. Neither is mended yet; the quad is now one
-       instance a device at three times the width, which the split has not been run on.
+       the junctions gives 0.33 mV. On the present core the quad gave 0.38 mV, and each
+       quad device is now 12 units, one instance each as the array will be drawn, which
+       averages the kit's per-instance length draw (worst of ten 23.4 dB). The junction
+       term is not mended; no device of the core moves it.
      - lo_leakage; the LO part of txmix/budget.py
    * - R21
      - V_mid followed the rppd to rsil ratio, 0.373 V at ss_cold and 0.433 V at ff_hot.

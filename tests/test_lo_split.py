@@ -4,7 +4,7 @@ import pytest
 
 from test_spectrum import mixer_waveform, write_record
 from txmix.lo_split import (
-    ROOT, SplitError, draw_order, group_names, parse_cells, patch_cell, phasors, read_cells)
+    ROOT, SplitError, draw_order, group_names, main, parse_cells, patch_cell, phasors, read_cells)
 
 CELLS = {
     "txmix.sp": ".subckt txmix a b\nxbias a b txmix_bias\nxcore a b txmix_core\n.ends txmix\n",
@@ -94,3 +94,15 @@ def test_truncated_or_missing_record_fails(tmp_path):
     write_record(folder / "conv.dat", mixer_waveform(-11.5, -60.0, -40.0, stop=450e-9))
     with pytest.raises(SplitError, match="truncated"):
         phasors(folder)
+
+
+def test_quad_units_fall_in_the_quad_group():
+    cells = dict(CELLS)
+    cells["txmix_core.sp"] = cells["txmix_core.sp"].replace("xq1 ", "xq1u12 ")
+    patched = patch_cell(cells, {"quad"})
+    assert "xq1u12 a b a a sg13_lv_pmos w=48u l=0.2u ng=8" in lines_of(patched, "txmix_core.sp")
+
+
+def test_partial_split_may_not_replace_the_full_csv(capsys):
+    assert main(["--partial", "--runs", "quad", "--collect-only"]) == 1
+    assert "partial" in capsys.readouterr().err

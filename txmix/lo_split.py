@@ -25,7 +25,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CSV_PATH = Path("doc/data/lo_split.csv")
 WORK = Path("build/lo_split")
 COPIED = ("cells", "benches", "signoff", "txmix")
-CONV_FOLDER = Path("build/signoff/txmixer.sim.conv/spec/conv")
+# signoff sim writes into OUTPUT inside each copy
+OUTPUT = "sim"
+CONV_FOLDER = Path(OUTPUT) / "spec" / "conv"
 SAMPLES = 10
 # signoff takes no single sample; two seeds show that nothing draws
 NONE_SAMPLES = 2
@@ -43,7 +45,7 @@ TOP = "txmix"
 GROUPS = (
     ("i1", "I1 sources, their cascodes and reference", (("txmix_core", r"xiref\d+|xcasd|xi1[pn]\d+|xc1[pn]\d+"),)),
     ("pair", "input pair M1/M2", (("txmix_core", r"xm[pn]\d+"),)),
-    ("quad", "Gilbert quad", (("txmix_core", r"xq\d+"),)),
+    ("quad", "Gilbert quad", (("txmix_core", r"xq\d+(u\d+)?"),)),
     ("bleed", "bleed units and sub_pnp's own draws", (("bleed_unit", r"xdev"), ("sub_pnp", r"xdraw\w+"))),
     ("triode", "fixed-bias triode pair", (("txmix_core", r"xt[pn]"),)),
     ("bias", "bias cell", (("txmix_bias", r"x\w+"),)),
@@ -241,7 +243,7 @@ def prepare(run, root, work):
 
 def simulate(run, root, work, samples, jobs):
     folder = prepare(run, root, work)
-    command = ["signoff", "sim", "-j", str(jobs), "signoff/txmixer.toml", "conv",
+    command = ["signoff", "sim", "-j", str(jobs), "--out", str(folder / OUTPUT), "signoff/txmixer.toml", "conv",
                "--corner", "tt", "--samples", str(samples)]
     print(f"lo_split: {run}: {' '.join(command)} in {folder}", flush=True)
     try:
@@ -336,6 +338,22 @@ def write_csv(rows, path, command, samples):
         writer.writerows(rows)
 
 
+def summary(rows):
+    """Worst of each run, and each group's rms offset against the run with every group off."""
+    none = [row for row in rows if row["group"] == NONE]
+    reference = complex(float(none[0]["offset_re_mv"]), float(none[0]["offset_im_mv"])) if none else None
+    lines = [f"{'run':<10} {'worst_db':>9} {'sample':>6} {'rms_offset_mv':>14}"]
+    for group in dict.fromkeys(row["group"] for row in rows):
+        own = [row for row in rows if row["group"] == group]
+        worst = min(own, key=lambda row: (float(row["lo_rej_db"]), row["sample"]))
+        spread = "-"
+        if reference is not None and group not in (NONE, NOMINAL):
+            offsets = [complex(float(row["offset_re_mv"]), float(row["offset_im_mv"])) - reference for row in own]
+            spread = f"{math.sqrt(sum(abs(value) ** 2 for value in offsets) / len(offsets)):.4f}"
+        lines.append(f"{group:<10} {float(worst['lo_rej_db']):9.2f} {worst['sample']:>6} {spread:>14}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m txmix.lo_split")
     parser.add_argument("--runs", help=f"comma list of runs to simulate (default all of: {ALL}, {NONE}, {', '.join(group_names())})")
@@ -343,6 +361,9 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES, help=f"mismatch samples a run (default {SAMPLES})")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help=f"simulations at once (default {JOBS})")
     parser.add_argument("--out", default=str(CSV_PATH), help=f"CSV to write (default {CSV_PATH})")
+    parser.add_argument("--partial", action="store_true",
+                        help="collect only the runs given by --runs, into a CSV other than the default, and print their figures")
+    parser.add_argument("--work", default=str(WORK), help=f"folder for the copies and their runs (default {WORK})")
     options = parser.parse_args(argv)
 
     runs = [ALL, NONE, *group_names()]
@@ -352,7 +373,12 @@ def main(argv=None):
         print(f"lo_split: unknown run {', '.join(unknown)}", file=sys.stderr)
         return 1
 
-    work = ROOT / WORK
+    # make budget reads the default CSV as a full split, so a partial one goes elsewhere
+    if options.partial and Path(options.out) == CSV_PATH:
+        print(f"lo_split: a partial split may not replace {CSV_PATH}; give --out", file=sys.stderr)
+        return 1
+
+    work = ROOT / options.work
     try:
         # every kit device must fall in one group before anything runs
         patch_cell(read_cells(ROOT), set())
@@ -360,13 +386,18 @@ def main(argv=None):
             for run in chosen:
                 simulate(run, ROOT, work, NONE_SAMPLES if run == NONE else options.samples, options.jobs)
         rows = []
-        for run in runs:
+        for run in chosen if options.partial else runs:
             rows += collect(run, ROOT, work, NONE_SAMPLES if run == NONE else options.samples)
     except SplitError as error:
         print(f"lo_split: {error}", file=sys.stderr)
         return 1
+    if options.partial:
+        print(summary(rows))
 
-    write_csv(rows, ROOT / options.out, "make lo-split (python3 -m txmix.lo_split)", options.samples)
+    command = "make lo-split (python3 -m txmix.lo_split)"
+    if options.partial:
+        command = " ".join(("python3 -m txmix.lo_split", *(sys.argv[1:] if argv is None else argv)))
+    write_csv(rows, ROOT / options.out, command, options.samples)
     print(f"lo_split: wrote {options.out}, {len(rows)} rows")
     return 0
 

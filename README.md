@@ -49,8 +49,7 @@ a regulated rail at -V_mid/2 (about -0.2 V) from an on-chip charge pump (`txmix_
 ## Results
 
 Every figure below comes from `signoff run signoff/txmixer.toml` inside `.ci/run` on a
-clean clone of commit 88e9ce4 (the circuit and benches of this landing; later commits
-change only documents and signoff/pending), simulated on the schematic (no
+clean clone of commit 88e9ce4, simulated on the schematic (no
 layout is drawn yet), with nominal devices unless a row says samples. Typical is tt,
 1.2 V, 27 C; ss_cold is ss, 1.08 V, -40 C; ff_hot is ff, 1.32 V, 85 C, each with the
 passives at the matching extreme. A row still open stands in signoff/pending with its
@@ -65,7 +64,7 @@ reason. The first cut's figures are in the design notes.
 | Largest tone off the mixer's products, against the sideband | -43.3 dBc | -43.2 dBc | -28.9 dBc | conv |
 | Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB | 20.7 dB | 21.2 dB | conv |
 | Output P1dB at maximum gain (at least -18 dBm) | -8.5 dBm | -8.7 dBm | -7.8 dBm | p1db |
-| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 21.9 dB (sample 2) | not run | not run | conv |
+| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 21.9 dB (sample 2); 23.4 dB with the quad in units | not run | not run | conv |
 | Supply current (at most 12 mA) | 7.35 mA | 5.22 mA | 9.89 mA | conv |
 | Gain from a supply ramp (at least 8 dB) | 20.4 dB | 20.6 dB | 21.4 dB | function |
 | Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.8 / 63.0 | 60.9 / 54.0 | 51.0 / 63.8 | stab |
@@ -89,11 +88,16 @@ The hot range, 27.5 and 22.4 dB at ff_hot in the first cut, and ss_cold, where t
 cut lost the top of the span with WELL at its rail, are now met with margin. What stays
 open: the loop error at the bottom of the span at ff_hot (4.2 mV against 2 mV), the
 rail's start-up inside the whole IP at tt (5.14 us against 5 us), the LO leakage of the
-schematic (21.9 dB, with each sub_pnp now drawing its own scale and beta; the split by
-device group on the first-cut core puts the quad's length error and the assumed junction
-beta sigma first), and the rail's ripple of 5 to 11 mV, which shows as tones at the
+schematic, and the rail's ripple of 5 to 11 mV, which shows as tones at the
 sidebands plus and minus the pump's 30 MHz, -43 dBc at tt and -29 dBc at ff_hot. The gain
 linearity and the model agreement rows wait on the Verilog-A model, which is not built yet.
+
+A later commit splits each quad device into 12 instances, so that the common-centroid
+array averages the kit's per-instance length draw. That circuit has not been through CI.
+Its figures come from signoff sim runs at tt, ss_cold and ff_hot (design note on the LO
+leakage split) and differ from the table by 0.2 dB or less, except the worst of ten LO
+samples, 23.4 dB against 21.9 dB. The rest of that leakage is the junction term of
+sub_pnp's assumed beta sigma, which the core cannot move.
 
 ## Repository
 
