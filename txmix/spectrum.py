@@ -165,7 +165,7 @@ def largest_spur(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, band=(0.1e9, 2.0e
                  products=5, harmonics=2):
     """Strongest tone in the band that is not a product of the LO and the baseband, against the wanted sideband.
 
-    The known tones (n LO + k f_bb for n up to harmonics and |k| up to products)
+    The known tones (n LO + k f_bb for every n below Nyquist and |k| up to products)
     fall exactly on bins of the coherent window. They are taken out bin by bin to
     find the strongest other tone under a Hann window, and that tone's frequency
     and amplitude then come from a least-squares fit of the record to it and all
@@ -178,12 +178,17 @@ def largest_spur(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, band=(0.1e9, 2.0e
     if resolution > baseband_hz:
         raise WaveformError(f"{record.source}: {resolution:.4g} Hz bins cannot resolve the {baseband_hz:.4g} Hz baseband")
     frequencies = np.fft.rfftfreq(count, record.step)
+    # Every LO harmonic below the Nyquist frequency goes into the fit: the quad's
+    # square-wave switching leaves odd ones, and an unfitted one leaks into the fit.
     known_bins = set()
-    for order in range(harmonics + 1):
+    known_hz = set()
+    orders = max(harmonics, int(frequencies[-1] // lo_hz))
+    for order in range(orders + 1):
         for offset in range(-products, products + 1):
             known = order * lo_hz + offset * baseband_hz
             if 0 <= known <= frequencies[-1]:
                 known_bins.add(int(round(known / resolution)))
+                known_hz.add(known)
     known_bins = sorted(known_bins)
 
     # Under a Hann window a coherent product also fills the bins beside its own,
@@ -210,7 +215,9 @@ def largest_spur(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, band=(0.1e9, 2.0e
         return Spur(float(frequencies[peak]), math.nan)
     if power[peak] <= 0:
         return Spur(float(frequencies[peak]), -math.inf)
-    frequency, spur_volts = _fit_tone(samples, record.step, frequencies[known_bins], frequencies[peak], resolution)
+    # the fit takes the tones' own frequencies, which sit off the bins by as much as the
+    # window's length differs from a whole number of baseband periods
+    frequency, spur_volts = _fit_tone(samples, record.step, sorted(known_hz), frequencies[peak], resolution)
     dbc = 20.0 * math.log10(spur_volts / wanted) if spur_volts > 0 else -math.inf
     return Spur(frequency, dbc)
 

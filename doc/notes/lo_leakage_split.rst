@@ -270,13 +270,18 @@ The worst of ten is 23.40 dB in sample 9 (0.676 mV), and the next is 25.06 dB in
 1.4 dB to spare, and the 25 dB aim is not. The two worst samples are not quad samples:
 their offsets lie at -121 and 56 degrees, far from the quad's 150 degree axis.
 
+The rail and the WELL buffer changed in the same landing, and the rail's devices draw
+ahead of sub_pnp, so the same seeds hand sub_pnp other numbers again. In the CI run of
+a31927b the ten samples gave 38.14, 30.99, 24.16, 33.06, 33.88, 33.08, 28.55, 33.43, 24.37
+and 33.17 dB, a worst of ten of 24.16 dB in sample 3.
+
 The quad group on this core was run with its own ``none``:
 
     python3 -m txmix.lo_split --runs none,quad --partial -j 1 \
         --work /work/runs/core/split_k12 --out /work/runs/core/split_k12_nq.csv
 
 run from the copy in /work/runs/core/k12, with split_k12/all a link to that copy's
-all-on run. The worktree then collected all three runs into
+all-on run. The three runs were then collected into
 doc/data/lo_split_quad_units.csv (``--collect-only --partial --runs all,none,quad``).
 The quad's terms have an rms of 0.134 mV over the ten samples, against the 0.110 mV that
 the root of 12 predicts and the 0.382 mV of the single device. The largest is 0.267 mV

@@ -49,55 +49,56 @@ a regulated rail at -V_mid/2 (about -0.2 V) from an on-chip charge pump (`txmix_
 ## Results
 
 Every figure below comes from `signoff run signoff/txmixer.toml` inside `.ci/run` on a
-clean clone of commit 88e9ce4, simulated on the schematic (no
-layout is drawn yet), with nominal devices unless a row says samples. Typical is tt,
-1.2 V, 27 C; ss_cold is ss, 1.08 V, -40 C; ff_hot is ff, 1.32 V, 85 C, each with the
-passives at the matching extreme. A row still open stands in signoff/pending with its
-reason. The first cut's figures are in the design notes.
+clean clone of commit a31927b, simulated on the schematic (no layout is drawn yet), with
+nominal devices unless a row says samples. Typical is tt, 1.2 V, 27 C; ss_cold is ss,
+1.08 V, -40 C; ff_hot is ff, 1.32 V, 85 C, each with the passives at the matching
+extreme. A row still open stands in signoff/pending with its reason. The first cut's
+figures are in the design notes.
 
 | Row (specification's limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Conversion gain at maximum control, beta 2 (at least 8 dB) | 20.4 dB | 20.5 dB | 21.4 dB | conv |
-| Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.5 / 41.0 dB | 47.9 / 43.1 dB | 36.3 / 34.5 dB | range |
-| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.33 dB | 0.09 dB | 0.86 dB | tempco |
-| LO below the sideband, nominal devices | 45.5 dB | 43.4 dB | 54.3 dB | conv |
-| Largest tone off the mixer's products, against the sideband | -43.3 dBc | -43.2 dBc | -28.9 dBc | conv |
-| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB | 20.7 dB | 21.2 dB | conv |
-| Output P1dB at maximum gain (at least -18 dBm) | -8.5 dBm | -8.7 dBm | -7.8 dBm | p1db |
-| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 21.9 dB (sample 2); 23.4 dB with the quad in units | not run | not run | conv |
-| Supply current (at most 12 mA) | 7.35 mA | 5.22 mA | 9.89 mA | conv |
-| Gain from a supply ramp (at least 8 dB) | 20.4 dB | 20.6 dB | 21.4 dB | function |
-| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.8 / 63.0 | 60.9 / 54.0 | 51.0 / 63.8 | stab |
-| Loop error at either end of the span (project row, at most 2 mV) | 0.97 mV | 1.18 mV | 4.16 mV | ctrl |
+| Conversion gain at maximum control, beta 2 (at least 8 dB) | 20.4 dB | 20.3 dB | 21.3 dB | conv |
+| Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.4 / 40.7 dB | 47.6 / 43.3 dB | 36.9 / 35.0 dB | range |
+| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.17 dB | 0.07 dB | 0.67 dB | tempco |
+| LO below the sideband, nominal devices | 54.3 dB | 34.6 dB | 49.2 dB | conv |
+| Largest tone off the mixer's products, against the sideband (read again from the run's records, see below) | -48.8 dBc | -46.7 dBc | -44.9 dBc | conv |
+| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB | 20.8 dB | 21.1 dB | conv |
+| Output P1dB at maximum gain (at least -18 dBm) | -8.6 dBm | -8.8 dBm | -7.8 dBm | p1db |
+| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 24.2 dB (sample 3) | not run | not run | conv |
+| Supply current (at most 12 mA) | 7.35 mA | 5.26 mA | 9.89 mA | conv |
+| Gain from a supply ramp (at least 8 dB) | 20.4 dB | 20.6 dB | 21.3 dB | function |
+| S22 at 900 MHz (stretch, below -10 dB) | -16.1 dB | -10.4 dB | -19.7 dB | s22 |
+| Substrate current of the PNPs, beta 2 | 0.37 mA | 0.37 mA | 0.42 mA | conv |
+| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.0 / 63.1 | 60.9 / 60.2 | 48.7 / 63.0 | stab |
+| Loop error at either end of the span (project row, at most 2 mV) | 0.37 mV | 0.55 mV | 0.57 mV | ctrl |
 | V_mid (project row, 0.392 to 0.408 V) | 0.3990 V | 0.3937 V | 0.3941 V | ctrl |
-| WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.237 V | 0.114 V | 0.367 V | ctrl |
-| WELL at full bleed, beta 2 (project row, at least -0.3 V) | 0.027 V | -0.093 V | 0.165 V | ctrl |
-| VNEG at full bleed | -0.210 V | -0.207 V | -0.202 V | ctrl |
+| WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.227 V | 0.105 V | 0.359 V | ctrl |
+| WELL at full bleed, beta 2 (project row, at least -0.3 V) | 0.029 V | -0.091 V | 0.166 V | ctrl |
+| VNEG at full bleed | -0.198 V | -0.196 V | -0.193 V | ctrl |
 | Bias start-up after the ramp (at most 5 us) | 0.35 us | 0.41 us | 0.50 us | startup |
-| VNEG within 10 % after the ramp (project row, at most 5 us) | 5.14 us | 3.33 us | 4.56 us | startup |
-| S22 at 900 MHz (stretch, below -10 dB) | -20.0 dB | -10.5 dB | -16.5 dB | s22 |
-| Substrate current of the PNPs, beta 2 | 0.38 mA | 0.42 mA | 0.43 mA | conv |
+| VNEG within 10 % after the ramp (project row, at most 5 us) | 1.47 us | 1.39 us | 1.64 us | startup |
 
 | Crossing row (specification's limit) | Figure | Bench |
 |---|---|---|
-| Gain range at ff, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 34.8 / 33.6 dB | range |
-| Gain range at ss, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 43.3 / 39.9 dB | range |
-| Gain at maximum control at ff, 85 C, 1.08 V (at least 8 dB) | 19.6 dB | conv |
+| Gain range at ff, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 34.9 / 33.7 dB | range |
+| Gain range at ss, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 43.5 / 39.9 dB | range |
+| Gain at maximum control at ff, 85 C, 1.08 V (at least 8 dB) | 19.5 dB | conv |
 
 The hot range, 27.5 and 22.4 dB at ff_hot in the first cut, and ss_cold, where the first
-cut lost the top of the span with WELL at its rail, are now met with margin. What stays
-open: the loop error at the bottom of the span at ff_hot (4.2 mV against 2 mV), the
-rail's start-up inside the whole IP at tt (5.14 us against 5 us), the LO leakage of the
-schematic, and the rail's ripple of 5 to 11 mV, which shows as tones at the
-sidebands plus and minus the pump's 30 MHz, -43 dBc at tt and -29 dBc at ff_hot. The gain
-linearity and the model agreement rows wait on the Verilog-A model, which is not built yet.
+cut lost the top of the span with WELL at its rail, are met with margin, and so are the
+crossing rows. Since the previous CI run the rail's pump runs at half its clock with four
+times the flying capacitance and a smaller compensated divider (rail start-up within
+2 us), the WELL buffer's output follower is narrower (loop error within 1 mV at every
+corner), and each quad device is 12 instances of 12 um, so that the common-centroid array
+averages the kit's per-instance length draw (LO leakage, worst of ten, from 21.9 to
+24.2 dB). The spur reading now takes baseband products up to fifth order as known tones
+and fits the spur with them; the old -43 dBc at tt was such a product.
 
-A later commit splits each quad device into 12 instances, so that the common-centroid
-array averages the kit's per-instance length draw. That circuit has not been through CI.
-Its figures come from signoff sim runs at tt, ss_cold and ff_hot (design note on the LO
-leakage split) and differ from the table by 0.2 dB or less, except the worst of ten LO
-samples, 23.4 dB against 21.9 dB. The rest of that leakage is the junction term of
-sub_pnp's assumed beta sigma, which the core cannot move.
+What stays open on the schematic is the rail's own list (ripple of 3.5 to 6 mV, a 2.6 mV
+overshoot of one pre-driver node above VDD at ff_hot, CPU time), V_mid's dependence on
+the PNP's beta, the crossings target on the final circuit, and CI time. The gain
+linearity and the model agreement rows wait on the Verilog-A model, which is not built
+yet.
 
 ## Repository
 
@@ -135,12 +136,13 @@ once. It writes build/crossings/summary.csv and fails if any run gave no figure.
 baseline run and its findings are in the design note "Corner crossings of the first-cut
 circuit".
 
-`.ci/run` on a clean clone of 88e9ce4 with shared/ beside it took 49 minutes on 8 cores
-(2954 s, of which 2521 s in the spec check and 414 s in the planted fault). It ended
-SIGNOFF FAIL for two lines of signoff/pending only: rail_startup was not yet listed, and
-conv_gain_max, now met on the schematic, still was. The next commit mends those two
-lines and nothing else that the run reads, so the same figures now end SIGNOFF OPEN; the
-whole run was not repeated. The charge pump runs inside every whole-IP transient and
-more than doubles the first cut's CPU time (19 minutes on 8 cores, 60 when pinned to 2).
-A run on 2 cores was not made; scaled from these times it would take about 170 minutes,
-past the 120 that CI allows (open item ci_time).
+`.ci/run` on a clean clone of a31927b with shared/ beside it, on 8 cores, took 57 minutes (3444 s wall, 23568 s of user time), of which 3078 s in the
+spec check and 347 s in the planted fault. signoff ended SIGNOFF OPEN, but the run exited 1:
+one pytest case failed, because the new spur reading fitted its tone without the record's
+third LO harmonic. The next commit fits every LO harmonic below Nyquist, the case passes
+(114 of 114), and the spur row above is that reading of the run's own records, within
+0.2 dB of what the run printed. .ci/run was not repeated after that commit.
+The whole-IP transients set the time, and one time point of the whole IP costs about
+4.5 ms of one thread (design note on CI time). The first cut took 19 minutes on 8 cores
+and 60 when pinned to 2. A run on 2 cores was not made for this circuit, and by its CPU
+time it would exceed the 120 minutes that CI allows (open item ci_time).
