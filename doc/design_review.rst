@@ -159,7 +159,8 @@ of them before it was built.
        (0.37 mV), against the 0.05 mV that R16 assumed, and the assumed beta error of
        the junctions gives 0.33 mV. On the present core the quad gave 0.38 mV, and each
        quad device is now 12 units, one instance each as the array will be drawn, which
-       averages the kit's per-instance length draw (worst of ten 23.4 dB). The junction
+       averages the kit's per-instance length draw (worst of ten 24.2 dB on the schematic,
+       CI run of a31927b). The junction
        term is not mended; no device of the core moves it.
      - lo_leakage; the LO part of txmix/budget.py
    * - R21

@@ -215,8 +215,7 @@ def largest_spur(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, band=(0.1e9, 2.0e
         return Spur(float(frequencies[peak]), math.nan)
     if power[peak] <= 0:
         return Spur(float(frequencies[peak]), -math.inf)
-    # the fit takes the tones' own frequencies, which sit off the bins by as much as the
-    # window's length differs from a whole number of baseband periods
+    # the fit takes the tones' exact frequencies, not the centres of their bins
     frequency, spur_volts = _fit_tone(samples, record.step, sorted(known_hz), frequencies[peak], resolution)
     dbc = 20.0 * math.log10(spur_volts / wanted) if spur_volts > 0 else -math.inf
     return Spur(frequency, dbc)
