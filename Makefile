@@ -18,11 +18,12 @@ sim:
 	signoff sim signoff/txmixer.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # Shortest bench of each block at the corner crossings, once, outside CI
-# Each signoff sim runs at most three simulations at once and the calls run one
-# after another. Their exit status is only logged, because a void run is caught
+# Each signoff sim runs at most CROSSINGS_JOBS simulations at once and the calls run
+# one after another. Their exit status is only logged, because a void run is caught
 # as a failed entry by the summary, which fails the target.
 CROSSINGS := build/crossings
-CROSSINGS_SIM := signoff sim --samples 0 -j 3 --at pnp_beta=2,10
+CROSSINGS_JOBS ?= 3
+CROSSINGS_SIM := signoff sim --samples 0 -j $(CROSSINGS_JOBS) --at pnp_beta=2,10
 CROSSINGS_BENCHES := startup ctrl stab conv range s22
 
 crossings:

@@ -32,6 +32,9 @@ save v(rfout) i(vsupply)
 * ngspice bounds the step by TSTEP when no bound is given, which held the whole ramp
 * at 25 ps. With 1 ns the settling takes the rail's own steps and the LO's truncation
 * error sets the window's (at tt 52182 points instead of 272699, gain 0.001 dB apart).
+* A charge tolerance ten times the default moved the gain by 0.007 dB at tt and saved
+* 38 % of the time points.
+option chgtol=1e-13
 tran 25p 6.5u 0 1n
 meas tran isupply avg i(vsupply) from=6.3u to=6.5u
 let idd = -1000*isupply

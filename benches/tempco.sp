@@ -42,8 +42,9 @@ foreach celsius -40 27 85
   * reset first: it restores the netlist's .temp
   reset
   option temp=$celsius
-  * 25 ps bound, as in range: the mid-control tone is far below the LO-driven nodes
-  tran 25p 800n 0 25p
+  * At mid control a 1 ns bound moved the gains by 0.07 dB or less against 25 ps
+  * (ff_hot), where the bottom of the span needs 25 ps (range).
+  tran 25p 800n 0 1n
   linearize v(rfout)
   wrdata tempco_{$point}.dat v(rfout)
 end

@@ -12,7 +12,10 @@ runs at fast, hot and low supply), R24 to R28 from a review of the ways out that
 first cut left open, worked by hand against its operating points. V1 to V10 come from a
 review of the negative rail as first proposed, by a reviewer who had no part in it and
 who built the proposal in a scratch copy and simulated it. The rail was changed for each
-of them before it was built.
+of them before it was built. W1 to W5 come from a review of the beta-following feed for
+V_mid that the V_mid design note describes, by a reviewer who had no part in it, worked by
+hand from the note and the cells with no simulation. The feed is not in the cell, and
+each finding is to be met when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +296,43 @@ of them before it was built.
      - The row now reads WELL above VNEG, and a project row bounds WELL's forward bias
        to the substrate at 0.3 V.
      - well_headroom, well_forward_bias
+   * - W1
+     - The feed's netlist is in no file of the project, so none of its figures (the
+       0.4 to 1.6 us step, 37 and 104 uA, the residual changes with beta) can be run
+       again, and its stability and start-up are not shown.
+     - serious
+     - The feed lands as a netlist with a bench that breaks its loop at the sense well,
+       at -40 and 85 C, beta 2 and 10, ss_cold, ff_hot and ff, 85 C, 1.08 V.
+     - vmid_beta (pending); a stability bench of the feed, to be written with it
+   * - W2
+     - With the feed off, V_mid falls to (5 uA PTAT - 1.5 uA) x 62 kohm, 0.15 to 0.28 V,
+       while the startup bench reads only the bias core's current and VNEG against that
+       same V_mid, so a dead feed passes start-up.
+     - serious
+     - startup must read V_MID against its operating point after both ramps, and a
+       planted fault must hold the feed's gate at VDD.
+     - vmid_beta (pending)
+   * - W3
+     - At ff, 85 C, 1.08 V and beta 10, V_mid comes to about 0.3907 V by adding the
+       note's figures (0.3925 V at beta 2 with the feed, less 1.8 mV from beta 2 to 10),
+       below the 0.392 V of ctrl_vmid, which runs at beta 2 only.
+     - minor
+     - Keep the sink saturated (W4) and centre V_mid again; run ctrl_vmid at beta 10 and
+       at that crossing.
+     - vmid_beta (pending)
+   * - W4
+     - The junction's current does not hold whatever the beta: R_top's share alone
+       moves V_mid by +1.5, +1.2 and +0.8 mV from beta 2 to 10 at -40, 27 and 85 C, and
+       the note's own residuals imply a sink that loses current already at 27 C. Pair
+       offset then moves V_mid by up to 0.05 mV per mV when hot.
+     - minor
+     - Size the sink to stay saturated at the lowest well level, and match R_top's
+       share on the sense side.
+     - ctrl at beta 10 with an offset in series with one pair input (to be run)
+   * - W5
+     - The 39 to 60 mV PTAT reference against a sense well at 0.12 to 0.23 V leaves 60 to
+       190 mV across a weak-inversion pair, which is then far from balance, unless the
+       note leaves out a level shift.
+     - minor
+     - Give the pair and its operating point in the netlist and the note.
+     - as W1

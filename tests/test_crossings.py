@@ -66,7 +66,7 @@ def test_main_writes_summary_and_passes(tmp_path, capsys):
     assert main([str(tmp_path)]) == 0
     with open(tmp_path / "summary.csv") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == len(CROSSINGS) * 2 * (2 + 4 + 2 * 1 + 4 + 1 + 1)
+    assert len(rows) == len(CROSSINGS) * 2 * (2 + 5 + 2 * 1 + 4 + 1 + 1)
     assert {row["status"] for row in rows} == {"ok"}
     well = [row for row in rows if row["crossing"] == "ss_hot_low" and row["figure"] == "well_v"]
     assert [(row["pnp_beta"], float(row["value"])) for row in well] == [

@@ -13,8 +13,8 @@ CONTROLS = (0.2, 0.6)
 
 # figures kept from each bench, in table order
 FIGURES = {
-    "startup": ("t_on_us", "t_supply_us"),
-    "ctrl": ("veb_err_mv", "vmid_v", "well_v", "sp_v"),
+    "startup": ("t_on_us", "t_rail_us"),
+    "ctrl": ("veb_err_mv", "vmid_v", "well_v", "well_room_v", "sp_v"),
     "stab": ("pm_deg",),
     "conv": ("gain_db", "lo_rej_db", "idd_ma", "isub_ma"),
     "range": ("range_db",),

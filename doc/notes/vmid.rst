@@ -132,8 +132,11 @@ Open points
 V_mid in the cell still falls with beta: at beta 10 the ctrl bench gave 0.3906 V at tt,
 0.3875 V at ss_cold and 0.3827 V at ff_hot (``--at pnp_beta=10``, before the branch above),
 12 to 16 mV below beta 2. The ctrl_vmid row runs at beta 2, where the design is centred.
-The beta-following feed above closes this once its loop has a stability bench and the
-change has been reviewed. Its costs are 17 to 84 uA of supply, a 10 pF capacitor and a
+The beta-following feed above closes this once its loop has a stability bench. A review
+of the feed from this description (W1 to W5 of the design review) asks for its netlist
+in the project, a start-up check of V_mid itself, a sink that stays saturated when hot,
+and ctrl_vmid at beta 10, since at ff, 85 C, 1.08 V the note's own figures add up to
+about 0.391 V there. Its costs are 17 to 84 uA of supply, a 10 pF capacitor and a
 feed close to triode at ss_cold.
 
 The V-to-I of txmix_ctrl is not changed here. At ss devices, bcs resistors and -40 C
