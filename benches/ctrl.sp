@@ -31,8 +31,6 @@ save v(xdut.scm) v(xdut.xctrl.y) v(xdut.vmid) v(xdut.well) v(xdut.sp) v(xdut.rep
 * loop error is SCM - Y, the shift that the loop failed to place on the replica
 * The bias, the rail and the loop settle within about 3 us of the ramp and within
 * 2 us of the control step; each end is read as an average over the last 0.5 us.
-* charge tolerance ten times the default: 0.005 mV of loop error at tt, 40 % fewer points
-option chgtol=1e-13
 tran 10n 9u 0 20n
 let error = v(xdut.scm)-v(xdut.xctrl.y)
 let room = v(xdut.well)-v(xdut.vneg)

@@ -174,7 +174,7 @@ same run at the default:
      - loop error 0.3681 mV, V_mid 0.398964 V
      - 0.3635 mV, 0.398956 V
      - 24944 to 14838
-     - yes
+     - no (below)
    * - startup
      - t_on 0.3528 us, t_rail 1.4719 us
      - 0.3513 us, 1.4729 us
@@ -197,9 +197,12 @@ conv keeps the default for its LO and spur readings. In a whole sign-off run wit
 looser tolerance in startup, the deck stopped at ff_hot with a time step too small in
 the isolation diode of the buffer's p-well (xdut.xctrl.xrailwell), the diode that also
 stopped the coarse rail runs of the rail note, so startup keeps the default as well.
-p1db, function and ctrl set ``option chgtol=1e-13`` in their control blocks. At ss_cold
-and ff_hot the same sign-off run gave loop errors of 0.520 and 0.566 mV (0.549 and
-0.567 mV before) and function gains of 20.674 and 21.167 dB (20.615 and 21.311 dB).
+ctrl passed the three sign-off corners with it (loop errors of 0.520 and 0.566 mV at
+ss_cold and ff_hot, against 0.549 and 0.567 mV), but stopped the same way at ff, 85 C,
+1.08 V in the crossings run, so ctrl keeps the default too. Only p1db and function,
+whose 1 ns bound keeps the steps short, set ``option chgtol=1e-13`` in their control
+blocks. At ss_cold and ff_hot the sign-off run gave function gains of 20.674 and
+21.167 dB, against 20.615 and 21.311 dB with the default.
 
 The weak tone at the bottom of the span
 ---------------------------------------
