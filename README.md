@@ -49,7 +49,7 @@ a regulated rail at -V_mid/2 (about -0.2 V) from an on-chip charge pump (`txmix_
 ## Results
 
 Every figure below comes from `signoff run signoff/txmixer.toml` inside `.ci/run` on a
-clean clone of commit a31927b, simulated on the schematic (no layout is drawn yet), with
+clean clone of commit 316512d, simulated on the schematic (no layout is drawn yet), with
 nominal devices unless a row says samples. Typical is tt, 1.2 V, 27 C; ss_cold is ss,
 1.08 V, -40 C; ff_hot is ff, 1.32 V, 85 C, each with the passives at the matching
 extreme. A row still open stands in signoff/pending with its reason. The first cut's
@@ -59,14 +59,14 @@ figures are in the design notes.
 |---|---|---|---|---|
 | Conversion gain at maximum control, beta 2 (at least 8 dB) | 20.4 dB | 20.3 dB | 21.3 dB | conv |
 | Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.4 / 40.7 dB | 47.6 / 43.3 dB | 36.9 / 35.0 dB | range |
-| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.17 dB | 0.07 dB | 0.67 dB | tempco |
+| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.23 dB | 0.03 dB | 0.61 dB | tempco |
 | LO below the sideband, nominal devices | 54.3 dB | 34.6 dB | 49.2 dB | conv |
-| Largest tone off the mixer's products, against the sideband (read again from the run's records, see below) | -48.8 dBc | -46.7 dBc | -44.9 dBc | conv |
-| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB | 20.8 dB | 21.1 dB | conv |
-| Output P1dB at maximum gain (at least -18 dBm) | -8.6 dBm | -8.8 dBm | -7.8 dBm | p1db |
+| Largest tone off the mixer's products, against the sideband | -48.8 dBc | -46.7 dBc | -44.9 dBc | conv |
+| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB | 20.8 dB | 21.1 dB | range |
+| Output P1dB at maximum gain (at least -18 dBm) | -7.1 dBm | -7.7 dBm | -6.8 dBm | p1db |
 | LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 24.2 dB (sample 3) | not run | not run | conv |
 | Supply current (at most 12 mA) | 7.35 mA | 5.26 mA | 9.89 mA | conv |
-| Gain from a supply ramp (at least 8 dB) | 20.4 dB | 20.6 dB | 21.3 dB | function |
+| Gain from a supply ramp (at least 8 dB) | 20.4 dB | 20.7 dB | 21.2 dB | function |
 | S22 at 900 MHz (stretch, below -10 dB) | -16.1 dB | -10.4 dB | -19.7 dB | s22 |
 | Substrate current of the PNPs, beta 2 | 0.37 mA | 0.37 mA | 0.42 mA | conv |
 | Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.0 / 63.1 | 60.9 / 60.2 | 48.7 / 63.0 | stab |
@@ -82,23 +82,32 @@ figures are in the design notes.
 |---|---|---|
 | Gain range at ff, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 34.9 / 33.7 dB | range |
 | Gain range at ss, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 43.5 / 39.9 dB | range |
-| Gain at maximum control at ff, 85 C, 1.08 V (at least 8 dB) | 19.5 dB | conv |
+| Gain at maximum control at ff, 85 C, 1.08 V (at least 8 dB) | 19.5 dB | range |
 
 The hot range, 27.5 and 22.4 dB at ff_hot in the first cut, and ss_cold, where the first
 cut lost the top of the span with WELL at its rail, are met with margin, and so are the
-crossing rows. Since the previous CI run the rail's pump runs at half its clock with four
-times the flying capacitance and a smaller compensated divider (rail start-up within
-2 us), the WELL buffer's output follower is narrower (loop error within 1 mV at every
-corner), and each quad device is 12 instances of 12 um, so that the common-centroid array
-averages the kit's per-instance length draw (LO leakage, worst of ten, from 21.9 to
-24.2 dB). The spur reading now takes baseband products up to fifth order as known tones
-and fits the spur with them; the old -43 dBc at tt was such a product.
+crossing rows. The circuit is that of the previous CI run. What changed are the benches
+(design note on CI time): p1db drives -30, -27 and -24 dBm, which bracket the 1 dB point
+that the old -20 dBm step overshot by 4 dB, so OP1dB reads about 1 dB higher and more
+truly; p1db and function run with a looser charge tolerance and tempco with a 1 ns step
+bound, each checked against the old setting; and the beta-10 and low-supply gain rows
+read the range bench's run at maximum control instead of conv runs of their own. The
+spur figures are those printed by the CI run of a31927b read again with the present
+reading; conv and its records are unchanged since.
 
-What stays open on the schematic is the rail's own list (ripple of 3.5 to 6 mV, a 2.6 mV
-overshoot of one pre-driver node above VDD at ff_hot, CPU time), V_mid's dependence on
-the PNP's beta, the crossings target on the final circuit, and CI time. The gain
-linearity and the model agreement rows wait on the Verilog-A model, which is not built
-yet.
+`make crossings` ran again on this circuit (design note "Corner crossings of the circuit
+with the negative rail"). The gain and the range hold at every crossing, but hot at
+1.08 V with beta 2 the rail does not hold VNEG (-0.14 V at ss, 85 C and -0.16 V at ff,
+85 C with wcs passives), so there the WELL loop runs open at the top of the span and the
+rail's start-up row would miss. These crossings are not sign-off corners, and they stand
+in signoff/pending.
+
+What stays open on the schematic is the rail (its capacity hot at low supply, ripple of
+3.5 to 6 mV, a 2.6 mV overshoot of one pre-driver node above VDD at ff_hot, CPU time),
+V_mid's dependence on the PNP's beta (the beta-following feed has had a review of its
+description, W1 to W5 of the design review, and is not built), an LO second harmonic at
+the output above the wanted sideband, and CI time. The gain linearity and the model
+agreement rows wait on the Verilog-A model, which is not built yet.
 
 ## Repository
 
@@ -131,18 +140,18 @@ injection taken off both (design note on the stability bench). Every bench drive
 from an ideal supply, so nothing couples through a supply impedance.
 
 `make crossings` runs the shortest bench of each block once, outside CI, at ss_cold and at
-five crossings of process, supply, temperature and passives, at most three simulations at
-once. It writes build/crossings/summary.csv and fails if any run gave no figure. The
-baseline run and its findings are in the design note "Corner crossings of the first-cut
-circuit".
+five crossings of process, supply, temperature and passives, with at most CROSSINGS_JOBS
+simulations at once (3 unless given). It writes build/crossings/summary.csv and fails if any run gave no figure. The
+first cut's run is in the design note "Corner crossings of the first-cut circuit", the
+present circuit's in "Corner crossings of the circuit with the negative rail".
 
-`.ci/run` on a clean clone of a31927b with shared/ beside it, on 8 cores, took 57 minutes (3444 s wall, 23568 s of user time), of which 3078 s in the
-spec check and 347 s in the planted fault. signoff ended SIGNOFF OPEN, but the run exited 1:
-one pytest case failed, because the new spur reading fitted its tone without the record's
-third LO harmonic. The next commit fits every LO harmonic below Nyquist, the case passes
-(114 of 114), and the spur row above is that reading of the run's own records, within
-0.2 dB of what the run printed. .ci/run was not repeated after that commit.
-The whole-IP transients set the time, and one time point of the whole IP costs about
-4.5 ms of one thread (design note on CI time). The first cut took 19 minutes on 8 cores
-and 60 when pinned to 2. A run on 2 cores was not made for this circuit, and by its CPU
-time it would exceed the 120 minutes that CI allows (open item ci_time).
+`.ci/run` on a clean clone of 316512d with shared/ beside it, on 8 cores, passed (exit 0,
+SIGNOFF OPEN) in 52 minutes, 2645 s in the spec check and 395 s in the planted fault.
+For about 30 of those minutes up to five simulations of the crossings ran on the same
+machine, so that time is no measure of CI. The same benches alone, in a `signoff run` of
+the worktree before two of them went back to the default charge tolerance, took 34
+minutes and 203 minutes of user time, against 40.5 and 249 minutes for the benches of
+b45d53b (design note on CI time). At that user time 2 cores would need about 105
+minutes, inside the 120 that CI allows, and 8 cores stay above the 30-minute aim. A run
+pinned to 2 cores was not made. The first cut took 19 minutes on 8 cores and 60 when
+pinned to 2.
