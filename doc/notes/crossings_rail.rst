@@ -1,9 +1,9 @@
 Corner crossings of the circuit with the negative rail
 =====================================================
 
-The crossings were run again on the circuit of commit 316512d: the negative rail and its
-pump, the denser bleed units, the quad of 12 units a device and the benches of the design
-note on CI time. The method, the crossings and the benches are those of the design note
+The crossings were run again on the circuit of b45d53b, which later commits leave as it
+is: the negative rail and its pump, the denser bleed units and the quad of 12 units a
+device, with the benches of the design note on CI time. The method, the crossings and the benches are those of the design note
 "Corner crossings of the first-cut circuit". Every figure here is from the schematic,
 nominal devices, PNP beta 2 and 10.
 
@@ -19,7 +19,9 @@ too small in the isolation diode of the buffer's p-well. ctrl went back to the d
 tolerance, and those runs were repeated with ``signoff sim --samples 0 --at
 pnp_beta=2,10 signoff/txmixer.toml ctrl --corner ff_hot --at vdd=1.08`` and the same on
 benches/crossings.toml at ff_hot_low_wcs and ff_hot_wcs. Their figures are in the tables
-below, while build/crossings/summary.csv of that run keeps the void entries.
+below, while build/crossings/summary.csv of that run keeps the void entries. The ctrl
+figures at ss_cold, ss_hot_low and ss_cold_bcs come from the first pass, with the looser
+tolerance, which moved the loop error by 0.03 mV or less at the sign-off corners.
 
 Results
 -------
