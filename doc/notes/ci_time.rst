@@ -270,3 +270,14 @@ and at the crossing), with the finer 25 ps bound, and prints that gain as gain_h
 Both rows now read it, with the same limit, which takes four conv runs out of CI. In the
 sign-off run the two readings differ by 0.011 dB or less (20.8144 against 20.8036 dB at
 tt and beta 10).
+
+Result
+------
+
+``.ci/run`` on a clean clone of 9a5732d, alone on this machine's 8 cores, passed in 38.8
+minutes with 237.6 minutes of user time (1898 s of spec check, 410 s of planted fault),
+against 40.5 and 249 minutes for a signoff run of b45d53b's benches. The aim of 30 minutes
+on 8 cores is not met, and 2 cores would need about 119 of their 120 minutes. The I1
+cascodes merged into one device a side took 7 % off a conv deck's time with its figures
+within 0.001 dB, but the change hands every sub_pnp other mismatch numbers and was not
+made.

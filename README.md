@@ -145,13 +145,11 @@ simulations at once (3 unless given). It writes build/crossings/summary.csv and 
 first cut's run is in the design note "Corner crossings of the first-cut circuit", the
 present circuit's in "Corner crossings of the circuit with the negative rail".
 
-`.ci/run` on a clean clone of 316512d with shared/ beside it, on 8 cores, passed (exit 0,
-SIGNOFF OPEN) in 52 minutes, 2645 s in the spec check and 395 s in the planted fault.
-For about 30 of those minutes up to five simulations of the crossings ran on the same
-machine, so that time is no measure of CI. The same benches alone, in a `signoff run` of
-the worktree before two of them went back to the default charge tolerance, took 34
-minutes and 203 minutes of user time, against 40.5 and 249 minutes for the benches of
-b45d53b (design note on CI time). At that user time 2 cores would need about 105
-minutes, inside the 120 that CI allows, and 8 cores stay above the 30-minute aim. A run
-pinned to 2 cores was not made. The first cut took 19 minutes on 8 cores and 60 when
-pinned to 2.
+`.ci/run` on a clean clone of 9a5732d with shared/ beside it, alone on 8 cores, passed
+(exit 0, SIGNOFF OPEN) in 38.8 minutes with 237.6 minutes of user time: 1898 s in the
+spec check and 410 s in the planted fault. The benches of b45d53b took 40.5 and 249
+minutes in a signoff run alone (design note on CI time). The 30-minute aim on 8 cores is
+not met, and by user time 2 cores would need about 119 minutes of the 120 that CI allows,
+with no margin. A run pinned to 2 cores was not made. The results table comes from the
+earlier CI run of 316512d, whose benches and circuit are the same. The first cut took
+19 minutes on 8 cores and 60 when pinned to 2.
