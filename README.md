@@ -88,12 +88,11 @@ The hot range, 27.5 and 22.4 dB at ff_hot in the first cut, and ss_cold, where t
 cut lost the top of the span with WELL at its rail, are met with margin, and so are the
 crossing rows. The circuit is that of the previous CI run. What changed are the benches
 (design note on CI time): p1db drives -30, -27 and -24 dBm, which bracket the 1 dB point
-that the old -20 dBm step overshot by 4 dB, so OP1dB reads about 1 dB higher and more
-truly; p1db and function run with a looser charge tolerance and tempco with a 1 ns step
+that the old -20 dBm step overshot by 4 dB, so OP1dB reads about 1 dB higher and
+closer to the 1 dB point itself; p1db and function run with a looser charge tolerance and tempco with a 1 ns step
 bound, each checked against the old setting; and the beta-10 and low-supply gain rows
-read the range bench's run at maximum control instead of conv runs of their own. The
-spur figures are those printed by the CI run of a31927b read again with the present
-reading; conv and its records are unchanged since.
+read the range bench's run at maximum control instead of conv runs of their own.  The CI
+run of 9a5732d printed the same spur figures (-48.79, -46.68 and -44.87 dBc).
 
 `make crossings` ran again on this circuit (design note "Corner crossings of the circuit
 with the negative rail"). The gain and the range hold at every crossing, but hot at
