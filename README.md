@@ -91,7 +91,7 @@ crossing rows. The circuit is that of the previous CI run. What changed are the 
 that the old -20 dBm step overshot by 4 dB, so OP1dB reads about 1 dB higher and
 closer to the 1 dB point itself; p1db and function run with a looser charge tolerance and tempco with a 1 ns step
 bound, each checked against the old setting; and the beta-10 and low-supply gain rows
-read the range bench's run at maximum control instead of conv runs of their own.  The CI
+read the range bench's run at maximum control instead of conv runs of their own. The CI
 run of 9a5732d printed the same spur figures (-48.79, -46.68 and -44.87 dBc).
 
 `make crossings` ran again on this circuit (design note "Corner crossings of the circuit
