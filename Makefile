@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test signoff sim crossings lo-split budget pnp-draw clean
+.PHONY: check test signoff sim crossings sweep lo-split budget pnp-draw clean
 
 check: test signoff
 
@@ -42,6 +42,32 @@ crossings:
 		--out $(CROSSINGS)/passives > $(CROSSINGS)/logs/passives.log 2>&1; \
 		echo "exit status $$?" >> $(CROSSINGS)/logs/passives.log
 	$(PYTHON) -m txmix.crossings $(CROSSINGS)
+
+# Gain curve at nine control points on transistors, outside CI
+# One signoff sim call for each case, one after another, each with at most SWEEP_JOBS
+# simulations at once. A run costs about 10 minutes of one thread, so the whole sweep
+# (72 runs) takes about 6 hours at 2 jobs. SWEEP_CASES and SWEEP_BETAS narrow it, and
+# the summary then expects only those runs.
+SWEEP := build/sweep
+SWEEP_JOBS ?= 2
+SWEEP_CASES ?= tt ss_cold ff_hot ff_hot_low
+SWEEP_BETAS ?= 2,10
+SWEEP_CONTROLS := 0.2,0.25,0.3,0.35,0.4,0.45,0.5,0.55,0.6
+SWEEP_SIM := signoff sim benches/sweep.toml sweep --samples 0 -j $(SWEEP_JOBS) \
+	--at vctrl=$(SWEEP_CONTROLS) --at pnp_beta=$(SWEEP_BETAS)
+# corner and --at values of each case, which must match txmix/sweep.py
+SWEEP_tt := --corner tt
+SWEEP_ss_cold := --corner ss_cold
+SWEEP_ff_hot := --corner ff_hot
+SWEEP_ff_hot_low := --corner ff_hot --at vdd=1.08
+
+sweep:
+	$(foreach case,$(SWEEP_CASES),$(if $(SWEEP_$(case)),,$(error unknown sweep case $(case))))
+	rm -rf $(SWEEP)
+	mkdir -p $(SWEEP)/logs
+	$(foreach case,$(SWEEP_CASES),$(SWEEP_SIM) $(SWEEP_$(case)) --out $(SWEEP)/$(case) \
+		> $(SWEEP)/logs/$(case).log 2>&1; echo "exit status $$?" >> $(SWEEP)/logs/$(case).log;)
+	$(PYTHON) -m txmix.sweep $(SWEEP) --cases "$(SWEEP_CASES)" --betas $(SWEEP_BETAS)
 
 # LO leakage split among device groups, about 2.5 hours on 3 cores; rewrites doc/data/lo_split.csv
 lo-split:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from txmix.loopgain import LoopGainError, loop_gain
-from txmix.spectrum import WaveformError, gain_db, largest_spur, read_waveform, sidebands
+from txmix.spectrum import WINDOW_S, WaveformError, gain_db, largest_spur, read_waveform, sidebands
 
 SMALL_SIGNAL_DBM = -30.0
 COMPRESSION_DB = 1.0
@@ -30,6 +30,7 @@ class Conversion:
     image_db: float
     lo_rejection_db: float
     pout_dbm: float
+    lo2_dbc: float
 
 
 @dataclass(frozen=True)
@@ -40,12 +41,17 @@ class Compression:
 
 
 def conversion(path, pav_dbm=SMALL_SIGNAL_DBM, column=OUTPUT_COLUMN, stop=None):
-    levels = sidebands(read_waveform(path, column, stop))
+    return record_conversion(read_waveform(path, column, stop), pav_dbm)
+
+
+def record_conversion(record, pav_dbm=SMALL_SIGNAL_DBM, end=None):
+    levels = sidebands(record, end=end)
     return Conversion(
         gain_db=gain_db(levels.wanted_dbm, pav_dbm),
         image_db=levels.image_rejection_db,
         lo_rejection_db=levels.lo_rejection_db,
-        pout_dbm=levels.wanted_dbm)
+        pout_dbm=levels.wanted_dbm,
+        lo2_dbc=levels.lo2_dbc)
 
 
 def input_offset_mv(lo_rejection_db, baseband_peak_v=BASEBAND_PEAK_V):
@@ -85,11 +91,29 @@ def bench_conv(folder, options):
     figures = {
         "gain_db": result.gain_db,
         "image_db": result.image_db,
+        "lo2_dbc": result.lo2_dbc,
         "lo_rej_db": result.lo_rejection_db,
         "pout_dbm": result.pout_dbm,
         "offset_mv": input_offset_mv(result.lo_rejection_db),
         "spur_dbc": spur.dbc,
         "spur_mhz": spur.frequency_hz / 1e6,
+    }
+    return figures, []
+
+
+def bench_sweep(folder, options):
+    if options.tstop is None:
+        raise MeasureError("sweep needs --tstop, the end of the last window")
+    record = read_waveform(folder / "sweep.dat", options.column, options.tstop)
+    pav = _single(options.pav_dbm)
+    # the last window is the reading, the one before it shows how far the loop still moves
+    last = record_conversion(record, pav, options.tstop)
+    earlier = record_conversion(record, pav, options.tstop - WINDOW_S)
+    figures = {
+        "gain_db": last.gain_db,
+        "image_db": last.image_db,
+        "lo2_dbc": last.lo2_dbc,
+        "drift_db": last.gain_db - earlier.gain_db,
     }
     return figures, []
 
@@ -176,6 +200,7 @@ def bench_stab(folder, options):
 BENCHES = {
     "stab": bench_stab,
     "conv": bench_conv,
+    "sweep": bench_sweep,
     "function": bench_function,
     "range": bench_range,
     "tempco": bench_tempco,

@@ -37,6 +37,7 @@ class Sidebands:
     wanted_dbm: float
     image_dbm: float
     lo_dbm: float
+    lo2_dbm: float
 
     @property
     def image_rejection_db(self):
@@ -45,6 +46,10 @@ class Sidebands:
     @property
     def lo_rejection_db(self):
         return self.wanted_dbm - self.lo_dbm
+
+    @property
+    def lo2_dbc(self):
+        return self.lo2_dbm - self.wanted_dbm
 
 
 def _numbers(fields):
@@ -121,6 +126,20 @@ def last_window(record, span=WINDOW_S):
     return record.values[-count:]
 
 
+def window_ending(record, end, span=WINDOW_S):
+    """Samples of the span that ends at time end, the end sample included."""
+    count = round(span / record.step)
+    last = round((end - record.time[0]) / record.step)
+    if abs(record.time[0] + last * record.step - end) > 0.5 * record.step or not 0 <= last < len(record.values):
+        raise WaveformError(
+            f"{record.source}: no sample at {end * 1e9:.6g} ns, the record covers "
+            f"{record.time[0] * 1e9:.6g} to {record.time[-1] * 1e9:.6g} ns")
+    if last + 1 < count:
+        raise WaveformError(
+            f"{record.source}: a {span * 1e9:.4g} ns window ending at {end * 1e9:.6g} ns starts before the record")
+    return record.values[last + 1 - count:last + 1]
+
+
 def amplitude(samples, step, frequency):
     """Complex peak amplitude of a tone with a whole number of cycles in the samples."""
     count = len(samples)
@@ -148,9 +167,9 @@ def gain_db(pout_dbm, pav_dbm):
     return pout_dbm - pav_dbm
 
 
-def sidebands(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, load=LOAD_OHMS):
-    """Upper sideband wanted, lower sideband image, LO feedthrough, in the last window."""
-    samples = last_window(record)
+def sidebands(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, load=LOAD_OHMS, end=None):
+    """Upper sideband wanted, lower sideband image, LO feedthrough and 2 x LO, in the window ending at end (default the last)."""
+    samples = last_window(record) if end is None else window_ending(record, end)
 
     def level(frequency):
         return power_dbm(amplitude(samples, record.step, frequency), load)
@@ -158,7 +177,8 @@ def sidebands(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, load=LOAD_OHMS):
     return Sidebands(
         wanted_dbm=level(lo_hz + baseband_hz),
         image_dbm=level(lo_hz - baseband_hz),
-        lo_dbm=level(lo_hz))
+        lo_dbm=level(lo_hz),
+        lo2_dbm=level(2 * lo_hz))
 
 
 def largest_spur(record, lo_hz=LO_HZ, baseband_hz=BASEBAND_HZ, band=(0.1e9, 2.0e9),
