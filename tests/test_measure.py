@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from test_spectrum import TOLERANCE_DB, write_mixer, write_record
+from test_spectrum import STEP, TOLERANCE_DB, mixer_waveform, write_mixer, write_record
 from txmix.measure import MeasureError, conversion, main, mid_shift, output_p1db
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,13 +38,14 @@ def run_command(folder, *arguments):
 # conv
 
 def test_conv_command_end_to_end(tmp_path):
-    write_mixer(tmp_path / "conv.dat", wanted_dbm=-22.0, image_dbm=-52.0, lo_dbm=-47.0)
+    write_mixer(tmp_path / "conv.dat", wanted_dbm=-22.0, image_dbm=-52.0, lo_dbm=-47.0, lo2_dbm=-9.0)
     result = run_command(tmp_path, "conv")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["gain_db", "image_db", "lo_rej_db", "pout_dbm", "offset_mv", "spur_dbc", "spur_mhz"]
+    assert list(found) == ["gain_db", "image_db", "lo2_dbc", "lo_rej_db", "pout_dbm", "offset_mv", "spur_dbc", "spur_mhz"]
     assert found["gain_db"] == pytest.approx(8.0, abs=TOLERANCE_DB)
     assert found["image_db"] == pytest.approx(30.0, abs=TOLERANCE_DB)
+    assert found["lo2_dbc"] == pytest.approx(13.0, abs=TOLERANCE_DB)
     assert found["lo_rej_db"] == pytest.approx(25.0, abs=TOLERANCE_DB)
     assert found["pout_dbm"] == pytest.approx(-22.0, abs=TOLERANCE_DB)
     # 25 dB of LO rejection is 10 mV * 10^(-25/20) = 0.562 mV at the input
@@ -66,6 +67,44 @@ def test_conv_swapped_sideband_reads_as_image(tmp_path, capsys):
     assert code == 0
     assert found["gain_db"] == pytest.approx(-22.0, abs=TOLERANCE_DB)
     assert found["image_db"] == pytest.approx(-30.0, abs=TOLERANCE_DB)
+    assert found["lo2_dbc"] == pytest.approx(12.0, abs=TOLERANCE_DB)
+
+
+# sweep
+
+def sweep_record(path, early_dbm, late_dbm, stop=600e-9):
+    """A record whose wanted sideband steps from early_dbm to late_dbm at 400 ns."""
+    time, values = mixer_waveform(late_dbm, -60.0, -50.0, stop=stop, lo2_dbm=-8.0)
+    time, early = mixer_waveform(early_dbm, -60.0, -50.0, stop=stop, lo2_dbm=-8.0)
+    values[time < 400e-9 - STEP / 2] = early[time < 400e-9 - STEP / 2]
+    return write_record(path, (time, values))
+
+
+def test_sweep_reads_last_window_and_its_change(tmp_path, capsys):
+    sweep_record(tmp_path / "sweep.dat", early_dbm=-40.5, late_dbm=-40.0)
+    code, found, _ = run(capsys, "sweep", "--dir", str(tmp_path), "--tstop", "600e-9")
+    assert code == 0
+    assert list(found) == ["gain_db", "image_db", "lo2_dbc", "drift_db"]
+    assert found["gain_db"] == pytest.approx(-10.0, abs=TOLERANCE_DB)
+    assert found["image_db"] == pytest.approx(20.0, abs=TOLERANCE_DB)
+    assert found["lo2_dbc"] == pytest.approx(32.0, abs=TOLERANCE_DB)
+    assert found["drift_db"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_sweep_needs_stop_time(tmp_path, capsys):
+    sweep_record(tmp_path / "sweep.dat", -40.0, -40.0)
+    code, found, error = run(capsys, "sweep", "--dir", str(tmp_path))
+    assert code == 1
+    assert found == {}
+    assert "--tstop" in error
+
+
+def test_sweep_short_record_fails(tmp_path, capsys):
+    sweep_record(tmp_path / "sweep.dat", -40.0, -40.0, stop=500e-9)
+    code, found, error = run(capsys, "sweep", "--dir", str(tmp_path), "--tstop", "600e-9")
+    assert code == 1
+    assert found == {}
+    assert "truncated run" in error
 
 
 def test_function_gain(tmp_path, capsys):

@@ -6,7 +6,7 @@ import pytest
 
 from txmix.spectrum import (
     Record, WaveformError, amplitude, available_dbm, gain_db, largest_spur, last_window, power_dbm, read_waveform,
-    sidebands)
+    sidebands, window_ending)
 
 STEP = 50e-12
 STOP = 400e-9
@@ -20,12 +20,14 @@ def peak_volts(dbm, load=50.0):
     return math.sqrt(2.0 * load * 1e-3 * 10.0 ** (dbm / 10.0))
 
 
-def mixer_waveform(wanted_dbm, image_dbm, lo_dbm, stop=STOP, step=STEP, wanted_hz=WANTED_HZ, image_hz=IMAGE_HZ):
-    """Sidebands and LO tone at the given powers, with DC, baseband and harmonic spurs that must not leak."""
+def mixer_waveform(wanted_dbm, image_dbm, lo_dbm, stop=STOP, step=STEP, wanted_hz=WANTED_HZ, image_hz=IMAGE_HZ,
+                   lo2_dbm=-40.0):
+    """Sidebands, LO tone and 2 x LO at the given powers, with DC, baseband and harmonic spurs that must not leak."""
     time = np.arange(round(stop / step) + 1) * step
     values = 0.013 + 0.002 * np.cos(2 * np.pi * 5e6 * time)
     values += 0.004 * np.cos(2 * np.pi * 3 * LO_HZ * time + 1.1)
-    for frequency, dbm, phase in ((wanted_hz, wanted_dbm, 0.4), (image_hz, image_dbm, -2.0), (LO_HZ, lo_dbm, 2.9)):
+    tones = ((wanted_hz, wanted_dbm, 0.4), (image_hz, image_dbm, -2.0), (LO_HZ, lo_dbm, 2.9), (2 * LO_HZ, lo2_dbm, -0.6))
+    for frequency, dbm, phase in tones:
         values += peak_volts(dbm) * np.cos(2 * np.pi * frequency * time + phase)
     return time, values
 
@@ -104,12 +106,52 @@ def test_lo_above_sideband_gives_negative_rejection(tmp_path):
     assert levels.lo_rejection_db == pytest.approx(-10.0, abs=TOLERANCE_DB)
 
 
+def test_second_lo_harmonic_against_wanted_sideband(tmp_path):
+    path = write_mixer(tmp_path / "conv.dat", -22.0, -52.0, -47.0, lo2_dbm=-10.0)
+    levels = sidebands(read_waveform(path))
+    assert levels.lo2_dbm == pytest.approx(-10.0, abs=TOLERANCE_DB)
+    assert levels.lo2_dbc == pytest.approx(12.0, abs=TOLERANCE_DB)
+
+
+def test_second_lo_harmonic_follows_swapped_sideband(tmp_path):
+    # with the sidebands swapped the reference is the weak tone, so 2 x LO reads 30 dB higher
+    path = write_mixer(tmp_path / "conv.dat", -22.0, -52.0, -47.0, lo2_dbm=-10.0,
+                       wanted_hz=IMAGE_HZ, image_hz=WANTED_HZ)
+    levels = sidebands(read_waveform(path))
+    assert levels.lo2_dbm == pytest.approx(-10.0, abs=TOLERANCE_DB)
+    assert levels.lo2_dbc == pytest.approx(42.0, abs=TOLERANCE_DB)
+
+
+def test_second_lo_harmonic_is_not_lo_or_third(tmp_path):
+    path = write_mixer(tmp_path / "conv.dat", -22.0, -52.0, lo_dbm=-5.0, lo2_dbm=-70.0)
+    assert sidebands(read_waveform(path)).lo2_dbm == pytest.approx(-70.0, abs=TOLERANCE_DB)
+
+
 def test_window_is_last_200_ns(tmp_path):
     time, values = mixer_waveform(-22.0, -60.0, -50.0)
     values[: len(values) // 2] *= 10.0
     record = read_waveform(write_record(tmp_path / "conv.dat", (time, values)))
     assert len(last_window(record)) == 4000
     assert sidebands(record).wanted_dbm == pytest.approx(-22.0, abs=TOLERANCE_DB)
+
+
+def test_window_ending_at_a_given_time(tmp_path):
+    time, values = mixer_waveform(-22.0, -60.0, -50.0)
+    values[: len(values) // 2] *= 10.0
+    record = read_waveform(write_record(tmp_path / "conv.dat", (time, values)))
+    early = window_ending(record, 200e-9)
+    assert len(early) == 4000
+    assert early[-1] == record.values[4000]
+    assert np.array_equal(window_ending(record, STOP), last_window(record))
+    assert sidebands(record, end=200e-9).wanted_dbm == pytest.approx(-2.0, abs=TOLERANCE_DB)
+    assert sidebands(record, end=STOP).wanted_dbm == pytest.approx(-22.0, abs=TOLERANCE_DB)
+
+
+@pytest.mark.parametrize("end, message", [(150e-9, "starts before the record"), (500e-9, "no sample at 500 ns")])
+def test_window_outside_record_fails(tmp_path, end, message):
+    record = read_waveform(write_mixer(tmp_path / "conv.dat", -22.0))
+    with pytest.raises(WaveformError, match=message):
+        sidebands(record, end=end)
 
 
 def test_column_picked_by_name(tmp_path):

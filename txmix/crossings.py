@@ -86,12 +86,12 @@ class Entry:
         return bool(self.reason)
 
 
-def read_run_lines(path):
+def read_run_lines(path, benches=FIGURES):
     """Lines that signoff sim prints for each run: figures, or the reason that the run was void."""
     found = []
     for line in path.read_text(errors="replace").splitlines():
         match = RUN_LINE.match(line.rstrip())
-        if not match or match.group("bench") not in FIGURES:
+        if not match or match.group("bench") not in benches:
             continue
         at = {}
         for pair in match.group("at").split():
@@ -112,6 +112,25 @@ def parse_figures(text):
     return figures
 
 
+def wanted_figures(figures, names):
+    """The named figures as numbers, and what was wrong with those that are missing or no finite number."""
+    values = {}
+    problems = []
+    for name in names:
+        if name not in figures:
+            problems.append(f"{name} not printed")
+            continue
+        try:
+            value = float(figures[name])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            problems.append(f"{name} unparsable ({figures[name]!r})")
+            continue
+        values[name] = value
+    return values, problems
+
+
 def _same(text, number):
     try:
         return math.isclose(float(text), number, rel_tol=1e-9, abs_tol=1e-12)
@@ -119,7 +138,7 @@ def _same(text, number):
         return False
 
 
-def _matches(line, crossing, wanted):
+def run_matches(line, crossing, wanted):
     if line.corner != crossing.corner or set(line.at) != set(wanted):
         return False
     return all(_same(line.at[key], value) for key, value in wanted.items())
@@ -171,7 +190,7 @@ def collect(build, crossings=CROSSINGS):
         if entry.control is not None:
             wanted["vctrl"] = entry.control
         found = [line for line in lines[crossing.run]
-                 if line.bench == entry.bench and _matches(line, crossing, wanted)]
+                 if line.bench == entry.bench and run_matches(line, crossing, wanted)]
         if not found:
             entry.reason = f"{log} has no run line of {entry.bench} at {crossing.corner} {wanted}"
             continue
@@ -184,19 +203,7 @@ def collect(build, crossings=CROSSINGS):
         if figures is None:
             entry.reason = f"run void: {line.text}"
             continue
-        problems = []
-        for name in FIGURES[entry.bench]:
-            if name not in figures:
-                problems.append(f"{name} not printed")
-                continue
-            try:
-                value = float(figures[name])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                problems.append(f"{name} unparsable ({figures[name]!r})")
-                continue
-            entry.values[name] = value
+        entry.values, problems = wanted_figures(figures, FIGURES[entry.bench])
         problems.append(check_deck(build / crossing.run / "spec" / entry.bench / line.folder, crossing))
         entry.reason = "; ".join(problem for problem in problems if problem)
     return entries

@@ -130,7 +130,7 @@ def window_ending(record, end, span=WINDOW_S):
     """Samples of the span that ends at time end, the end sample included."""
     count = round(span / record.step)
     last = round((end - record.time[0]) / record.step)
-    if abs(record.time[0] + last * record.step - end) > 0.5 * record.step or not 0 <= last < len(record.values):
+    if not 0 <= last < len(record.values):
         raise WaveformError(
             f"{record.source}: no sample at {end * 1e9:.6g} ns, the record covers "
             f"{record.time[0] * 1e9:.6g} to {record.time[-1] * 1e9:.6g} ns")
