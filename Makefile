@@ -45,9 +45,9 @@ crossings:
 
 # Gain curve at nine control points on transistors, outside CI
 # One signoff sim call for each case, one after another, each with at most SWEEP_JOBS
-# simulations at once. A run costs about 10 minutes of one thread, so the whole sweep
-# (72 runs) takes about 6 hours at 2 jobs. SWEEP_CASES and SWEEP_BETAS narrow it, and
-# the summary then expects only those runs.
+# simulations at once. A run took 11 to 15 minutes of one thread at tt on a busy
+# machine, so the whole sweep (72 runs) takes about 9 hours at 2 jobs. SWEEP_CASES and
+# SWEEP_BETAS narrow it, and the summary then expects only those runs.
 SWEEP := build/sweep
 SWEEP_JOBS ?= 2
 SWEEP_CASES ?= tt ss_cold ff_hot ff_hot_low

@@ -227,7 +227,7 @@ def markdown(found):
     for curve in found:
         text.append(f"{curve.case.name} ({curve.case.conditions}), PNP beta {curve.beta:g}")
         text.append("")
-        text.append("| VCTRL (V) | Gain (dB) | Off the line (dB) | Window change (dB) | Image (dB) | 2 x LO (dBc) |")
+        text.append("| VCTRL (V) | Gain (dB) | Off the line (dB) | Window change (dB) | Wanted over image (dB) | 2 x LO (dBc) |")
         text.append("|---|---|---|---|---|---|")
         for entry in curve.entries:
             if entry.failed:

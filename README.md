@@ -113,11 +113,11 @@ agreement rows wait on the Verilog-A model, which is not built yet.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, and the top level txmix.sp |
-| benches/ | ngspice testbenches, one a row group, and the corner crossings run outside CI (crossings.toml) |
-| txmix/ | Python: coherent spectrum and spur measurement of the benches, loop gain from transient injections, summary of the corner crossings |
+| benches/ | ngspice testbenches, one a row group, and the corner crossings and the gain sweep run outside CI (crossings.toml, sweep.toml) |
+| txmix/ | Python: coherent spectrum and spur measurement of the benches, loop gain from transient injections, summaries of the corner crossings and the gain sweep |
 | signoff/ | the sign-off configuration, the copied limits and the open items (pending) |
 | tests/ | pytest of the Python; faults/ holds the planted-bug patches |
-| doc/ | design review table, junction and headroom notes, design notes (negative rail, rail block, V_mid, stability bench, crossings) |
+| doc/ | design review table, junction and headroom notes, design notes (negative rail, rail block, V_mid, stability bench, crossings, gain line) |
 
 ## Checking
 
@@ -143,6 +143,13 @@ five crossings of process, supply, temperature and passives, with at most CROSSI
 simulations at once (3 unless given). It writes build/crossings/summary.csv and fails if any run gave no figure. The
 first cut's run is in the design note "Corner crossings of the first-cut circuit", the
 present circuit's in "Corner crossings of the circuit with the negative rail".
+
+`make sweep` runs the conv stimulus at nine control points from 0.2 to 0.6 V, at tt,
+ss_cold, ff_hot and ff, 85 C, 1.08 V, for PNP beta 2 and 10, outside CI
+(benches/sweep.toml), with at most SWEEP_JOBS simulations at once (2 unless given).
+It prints each curve's worst deviation from the best straight dB line, writes
+build/sweep/summary.csv and fails if any run gave no figure. SWEEP_CASES and SWEEP_BETAS
+narrow it. The runs are in the design note "Gain curve against a straight dB line".
 
 `.ci/run` on a clean clone of 9a5732d with shared/ beside it, alone on 8 cores, passed
 (exit 0, SIGNOFF OPEN) in 38.8 minutes with 237.6 minutes of user time: 1898 s in the
