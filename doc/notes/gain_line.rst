@@ -86,7 +86,7 @@ residuals, so its least value lies at the slope through some pair of points, and
 txmix/sweep.py tries every pair. Two examples give a feel for the figure. A straight curve
 with one point raised by 1 dB deviates by 0.5 dB, because the line moves up by half the
 bend. An S shaped like x^3 over -1 to 1 (control 0.2 to 0.6 V) deviates by a quarter of
-its size, with the line at three quarters of its slope. At least three points always sit
+its size, at -1, -1/2, 1/2 and 1. At least three points always sit
 at the worst deviation with alternating signs, so the figure names no single control
 point. The range is the gain at 0.6 V less the gain at 0.2 V. The image sideband's own
 curve (gain less image_db) gets the same fit.
