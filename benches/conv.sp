@@ -31,7 +31,7 @@ xdut vdd 0 bbp bbn lop lon vctrl rfout vbbcm txmix pnp_beta={pnp_beta}
 
 .control
 set num_threads=1
-save v(rfout) i(vsupply) v(xdut.xpnpp.ci) v(xdut.xpnpn.ci) v(xdut.xpnpr.ci) v(xdut.well)
+save v(rfout) i(vsupply) @r.xdut.rspread[i] v(xdut.well)
 * Before the LO starts the rail's edges set the step, after it the LO's truncation
 * error, so a 1 ns bound costs little accuracy (at tt 31011 points instead of
 * 41487 with a 25 ps bound, gain 0.0001 dB and LO rejection 0.1 dB apart).
@@ -39,11 +39,11 @@ tran 25p 800n 0 1n
 
 * idle and substrate current over the coherent window
 meas tran isupply avg i(vsupply) from=600n to=800n
-meas tran vsubp avg v(xdut.xpnpp.ci) from=600n to=800n
-meas tran vsubn avg v(xdut.xpnpn.ci) from=600n to=800n
-meas tran vsubr avg v(xdut.xpnpr.ci) from=600n to=800n
+* substrate current is what the array's return carries to VSS
+let ireturn = @r.xdut.rspread[i]
+meas tran ireturn avg ireturn from=600n to=800n
 let idd = -1000*isupply
-let isub = 1000*(vsubp + vsubn + vsubr)/50
+let isub = 1000*ireturn
 echo "idd_ma = $&idd"
 echo "isub_ma = $&isub"
 

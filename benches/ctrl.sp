@@ -1,4 +1,4 @@
-* ctrl: control loop error at both ends of the span, V_mid, rail and WELL headroom
+* ctrl: control loop error, V_mid, rail and WELL headroom, substrate under the bleed array
 .include cells/txmix.sp
 .param pnp_beta=2 vctrl=0.6
 .param tswitch=5u
@@ -26,7 +26,9 @@ xdut vdd 0 bbp bbn lop lon vctrl rfout vbbcm txmix pnp_beta={pnp_beta}
 
 .control
 set num_threads=1
-save v(xdut.scm) v(xdut.xctrl.y) v(xdut.vmid) v(xdut.well) v(xdut.sp) v(xdut.rep) v(xdut.vneg)
+save v(xdut.scm) v(xdut.xctrl.y) v(xdut.vmid) v(xdut.well) v(xdut.sp) v(xdut.rep) v(xdut.vneg) v(xdut.arraysub)
+save @f.xdut.xpnpp.fcoll[i] @b.xdut.xpnpp.bcoll[i] @f.xdut.xpnpn.fcoll[i] @b.xdut.xpnpn.bcoll[i]
+save @f.xdut.xpnpr.fcoll[i] @b.xdut.xpnpr.bcoll[i] @r.xdut.rspread[i]
 
 * loop error is SCM - Y, the shift that the loop failed to place on the replica
 * The bias, the rail and the loop settle within about 3 us of the ramp and within
@@ -41,6 +43,25 @@ meas tran well avg v(xdut.well) from=8.5u to=9u
 meas tran wellroom avg room from=8.5u to=9u
 meas tran vneg avg v(xdut.vneg) from=8.5u to=9u
 meas tran sp avg v(xdut.sp) from=8.5u to=9u
+
+* substrate under the bleed array at full bleed
+* WELL's n-well is forward-biased against ARRAYSUB when well_sub_v is negative.
+let wellsub = v(xdut.well)-v(xdut.arraysub)
+let icsp = @f.xdut.xpnpp.fcoll[i]+@b.xdut.xpnpp.bcoll[i]
+let icsn = @f.xdut.xpnpn.fcoll[i]+@b.xdut.xpnpn.bcoll[i]
+let icrep = @f.xdut.xpnpr.fcoll[i]+@b.xdut.xpnpr.bcoll[i]
+let ireturn = @r.xdut.rspread[i]
+meas tran wellsub avg wellsub from=8.5u to=9u
+meas tran sub avg v(xdut.arraysub) from=8.5u to=9u
+meas tran icsp avg icsp from=8.5u to=9u
+meas tran icsn avg icsn from=8.5u to=9u
+meas tran icrep avg icrep from=8.5u to=9u
+meas tran ireturn avg ireturn from=8.5u to=9u
+let subrise = 1000*sub
+let icsp_ua = 1e6*icsp
+let icsn_ua = 1e6*icsn
+let icrep_ua = 1e6*icrep
+let ireturn_ua = 1e6*ireturn
 let errlo_mv = 1000*errlo
 let errhi_mv = 1000*errhi
 let lowend = abs(errlo_mv)
@@ -54,5 +75,11 @@ echo "well_v = $&well"
 echo "well_room_v = $&wellroom"
 echo "vneg_v = $&vneg"
 echo "sp_v = $&sp"
+echo "well_sub_v = $&wellsub"
+echo "sub_rise_mv = $&subrise"
+echo "ic_sp_ua = $&icsp_ua"
+echo "ic_sn_ua = $&icsn_ua"
+echo "ic_rep_ua = $&icrep_ua"
+echo "sub_return_ua = $&ireturn_ua"
 .endc
 .end

@@ -3,7 +3,7 @@
 * vertical PNP it forms with the substrate. We copy the kit's own junction
 * current of one unit (bottom and STI-edge terms) and add beta times it,
 * scaled by the unit count, from the emitter to the substrate.
-.subckt sub_pnp e b c units=1 beta=2 rsub=50 scale_sigma=0.003 beta_sigma=0.01 draw_sigma=0.00565
+.subckt sub_pnp e b c units=1 beta=2 scale_sigma=0.003 beta_sigma=0.01 draw_sigma=0.00565
 * sense copy of one unit, fed with V_EB
 esense es 0 e b 1
 vsense es esj 0
@@ -26,9 +26,9 @@ xdrawbeta dbeta 0 0 rppd w=1u l=10u
 * would move the last digits and with them the transient's time steps.
 bbase e b i = (i(vdrawscale) == i(vdrawref)) ? 0 : {units*scale_sigma/draw_sigma}*(i(vdrawscale)/i(vdrawref) - 1)*i(vsense)
 
-* collector current, through the substrate spreading resistance
-* 50 ohm is an estimate for a collector that reaches the p+ guard ring around the core
-fcoll e ci vsense {beta*units}
-bcoll e ci i = (i(vdrawscale) == i(vdrawref) && i(vdrawbeta) == i(vdrawref)) ? 0 : {beta*units}*((1 + {scale_sigma/draw_sigma}*(i(vdrawscale)/i(vdrawref) - 1))*(1 + {beta_sigma/draw_sigma}*(i(vdrawbeta)/i(vdrawref) - 1)) - 1)*i(vsense)
-rsub ci c {rsub}
+* collector current, straight to the substrate node under the array
+* The top level returns that node through the spreading under every unit and the
+* array's taps, so no resistance of its own is left to one instance.
+fcoll e c vsense {beta*units}
+bcoll e c i = (i(vdrawscale) == i(vdrawref) && i(vdrawbeta) == i(vdrawref)) ? 0 : {beta*units}*((1 + {scale_sigma/draw_sigma}*(i(vdrawscale)/i(vdrawref) - 1))*(1 + {beta_sigma/draw_sigma}*(i(vdrawbeta)/i(vdrawref) - 1)) - 1)*i(vsense)
 .ends sub_pnp

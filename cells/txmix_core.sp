@@ -193,10 +193,9 @@ xrlp LOP VSS VSS rppd w=1u l=5.5u
 xrln LON VSS VSS rppd w=1u l=5.5u
 
 * estimated wire and well loads
-* The kit's MOS model has no n-well to substrate junction, so WELL gets its estimate here.
+* WELL's n-well junction sits with the substrate return at the top level.
 cwsp SP VSS 20f
 cwsn SN VSS 20f
-cwell WELL VSS 0.2p
 cwrep REP VSS 10f
 cwop OUTP VSS 30f
 cwon OUTN VSS 30f
