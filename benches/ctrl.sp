@@ -27,8 +27,7 @@ xdut vdd 0 bbp bbn lop lon vctrl rfout vbbcm txmix pnp_beta={pnp_beta}
 .control
 set num_threads=1
 save v(xdut.scm) v(xdut.xctrl.y) v(xdut.vmid) v(xdut.well) v(xdut.sp) v(xdut.rep) v(xdut.vneg) v(xdut.arraysub)
-save @f.xdut.xpnpp.fcoll[i] @b.xdut.xpnpp.bcoll[i] @f.xdut.xpnpn.fcoll[i] @b.xdut.xpnpn.bcoll[i]
-save @f.xdut.xpnpr.fcoll[i] @b.xdut.xpnpr.bcoll[i] @r.xdut.rspread[i]
+save @b.xdut.xpnpp.bcoll[i] @b.xdut.xpnpn.bcoll[i] @b.xdut.xpnpr.bcoll[i] @r.xdut.rspread[i]
 
 * loop error is SCM - Y, the shift that the loop failed to place on the replica
 * The bias, the rail and the loop settle within about 3 us of the ramp and within
@@ -47,9 +46,9 @@ meas tran sp avg v(xdut.sp) from=8.5u to=9u
 * substrate under the bleed array at full bleed
 * WELL's n-well is forward-biased against ARRAYSUB when well_sub_v is negative.
 let wellsub = v(xdut.well)-v(xdut.arraysub)
-let icsp = @f.xdut.xpnpp.fcoll[i]+@b.xdut.xpnpp.bcoll[i]
-let icsn = @f.xdut.xpnpn.fcoll[i]+@b.xdut.xpnpn.bcoll[i]
-let icrep = @f.xdut.xpnpr.fcoll[i]+@b.xdut.xpnpr.bcoll[i]
+let icsp = @b.xdut.xpnpp.bcoll[i]
+let icsn = @b.xdut.xpnpn.bcoll[i]
+let icrep = @b.xdut.xpnpr.bcoll[i]
 let ireturn = @r.xdut.rspread[i]
 meas tran wellsub avg wellsub from=8.5u to=9u
 meas tran sub avg v(xdut.arraysub) from=8.5u to=9u

@@ -3,11 +3,19 @@
 * vertical PNP it forms with the substrate. We copy the kit's own junction
 * current of one unit (bottom and STI-edge terms) and add beta times it,
 * scaled by the unit count, from the emitter to the substrate.
-.subckt sub_pnp e b c units=1 beta=2 scale_sigma=0.003 beta_sigma=0.01 draw_sigma=0.00565
-* sense copy of one unit, fed with V_EB
+.subckt sub_pnp e b c units=1 beta=2 scale_sigma=0.003 beta_sigma=0.01 draw_sigma=0.00565 sense_step=6
+* two sense copies of one unit, at V_EB and sense_step V_T below it
+* A PNP multiplies only the current that the emitter injects, not the junction's
+* depletion charge. One copy's current also carries that charge's displacement
+* current, which times beta put about 1 pF on each source node at beta 10. The
+* difference of the two copies keeps the injected current within 0.5 % up to an
+* ideality of 1.2 (1.6 % low at 1.5), and their displacement currents nearly cancel.
 esense es 0 e b 1
 vsense es esj 0
 xsense esj 0 esj bleed_unit
+blow esl 0 v = v(e, b) - {sense_step}*8.617333e-5*(temper + 273.15)
+vsenselow esl esjl 0
+xsenselow esjl 0 esjl bleed_unit
 
 * own mismatch draws
 * The kit has no junction mismatch. Each instance reads two draws off like rppd
@@ -24,11 +32,10 @@ xdrawbeta dbeta 0 0 rppd w=1u l=10u
 * Both sources give exactly nothing while the draws are equal, as in every nominal
 * run, so that run solves bit for bit as without them; their derivatives alone
 * would move the last digits and with them the transient's time steps.
-bbase e b i = (i(vdrawscale) == i(vdrawref)) ? 0 : {units*scale_sigma/draw_sigma}*(i(vdrawscale)/i(vdrawref) - 1)*i(vsense)
+bbase e b i = (i(vdrawscale) == i(vdrawref)) ? 0 : {units*scale_sigma/draw_sigma/(1 - exp(-sense_step))}*(i(vdrawscale)/i(vdrawref) - 1)*(i(vsense) - i(vsenselow))
 
 * collector current, straight to the substrate node under the array
 * The top level returns that node through the spreading under every unit and the
 * array's taps, so no resistance of its own is left to one instance.
-fcoll e c vsense {beta*units}
-bcoll e c i = (i(vdrawscale) == i(vdrawref) && i(vdrawbeta) == i(vdrawref)) ? 0 : {beta*units}*((1 + {scale_sigma/draw_sigma}*(i(vdrawscale)/i(vdrawref) - 1))*(1 + {beta_sigma/draw_sigma}*(i(vdrawbeta)/i(vdrawref) - 1)) - 1)*i(vsense)
+bcoll e c i = {beta*units/(1 - exp(-sense_step))}*(i(vsense) - i(vsenselow))*((i(vdrawscale) == i(vdrawref) && i(vdrawbeta) == i(vdrawref)) ? 1 : (1 + {scale_sigma/draw_sigma}*(i(vdrawscale)/i(vdrawref) - 1))*(1 + {beta_sigma/draw_sigma}*(i(vdrawbeta)/i(vdrawref) - 1)))
 .ends sub_pnp

@@ -236,3 +236,106 @@ reads 0.2 to 0.5 dB above their mean at 0.2 to 0.35 V. That is the integration e
 tone that the design note on CI time describes. It falls at the same window in every
 run, because all nine share the LO's and the pump's timing, and it moves the deviation
 by 0.03 dB or less.
+
+Where the bends come from
+-------------------------
+
+The transient sweep costs minutes a point, so the bends were taken apart with its
+small-signal companion, the bench gmsweep in benches/sweep.toml (``signoff sim
+benches/sweep.toml gmsweep --corner tt --samples 0``, a few seconds a corner). It holds the
+rail's VNEG at its set point and the LO static (LOP at -0.3 V, LON at +1.0 V), so that the
+quad passes each pair drain to one output, takes an operating point at each of the nine
+control points, and reads the transconductance at 1 kHz and 5 MHz as the AC current into
+OUTP less OUTN per volt of BBP less BBN. It also prints the level shift Y - REP and the
+loop error. ``python3 -m txmix.gmsweep FOLDER`` fits each curve like the transient sweep.
+On the circuit of 318ced5 its steps per 0.1 V were 6.8, 12.1, 13.3 and 10.9 dB at tt and
+5.8, 8.8, 11.4 and 10.8 dB at ff_hot, against 7.7, 12.0, 13.3 and 11.1 dB and 5.6, 8.8,
+11.4 and 11.1 dB from the transients, so the rest of the chain adds little bend, and
+gmsweep reads the deviation a little high (2.07 dB at tt against 1.74 dB).
+
+Exploratory runs of the same deck with the ctrl cell's sizes as parameters (schematic,
+circuit of 318ced5 with the substrate node of the design note on the substrate return
+left out) split the S into these causes:
+
+* The V-to-I compressed at both ends. The half span took 60 % of a 5.5 uA tail, so the
+  shift's step per 0.05 V fell from 21.1 mV in the middle to 18.7 mV at the ends at tt.
+  At ss_cold the tail under xva left saturation at VCTRL 0.6 V, its drain 63 mV below
+  the 1.08 V supply, and the shift ran away instead (14.5, 18.7 and 30.8 mV on the last
+  steps).
+* The shift was not PTAT. Its span over the control span divided by V_T was 6.45, 6.10
+  and 5.77 at -40, 27 and 85 C (tt), because rsil's 3100 ppm/K falls short of 1/T and the
+  V-to-I's 2/gm moves with temperature. With the resistor corners the junctions spanned
+  62 dB at ss_cold and 44 dB at ff_hot, so no one S and V_mid could serve both.
+* When hot the kit's junction runs at an ideality of 1.3 to 1.56 at the bottom of the
+  span, which lowers the slope there (ff_hot).
+* At the top the bleed takes a large share of I1 from the input pair, so gm1 falls as
+  G_j rises.
+* At the bottom G_j (about 21 uS at tt) meets the source node's floor (about 5.6 uS and
+  0.9 pF, 28 uS at 5 MHz).
+* At beta 10 a fault of the bench model bent the bottom further. sub_pnp multiplied the
+  whole current of its sense copy by beta, the displacement current of the copy's
+  depletion charge included, which put beta times the unit count times a unit's junction
+  capacitance on each source node, about 1 pF a side at beta 10 and 0.2 pF at beta 2. A
+  substrate PNP multiplies only the current that the emitter injects; its transit time
+  (about 0.4 ns across a 1 um n-well base) adds some 14 fF at the bottom of the span. At
+  ss_cold with beta 10 the bottom read 3.8 dB high at 5 MHz and the deviation rose from
+  1.78 to 2.45 dB. sub_pnp now takes the difference of two sense copies, one at V_EB and
+  one 6 V_T below it, whose displacement currents nearly cancel. The junction bench reads
+  the collector current within 0.94 % of beta times the kit's current at 85 C and 0.21 %
+  at 27 C (``signoff sim signoff/txmixer.toml junction --corner tt``).
+
+First attempt at a straighter curve
+-----------------------------------
+
+The control law was kept and the V-to-I and the shift rebuilt in txmix_ctrl:
+
+* R_in raised to about 73 kohm (197 um of rppd and 8 um of rhigh in series), so the half
+  span takes about 40 % of a tail, and the rhigh fifth gives R_in a negative temperature
+  coefficient, which makes R_ls / (R_in + 2/gm) follow T;
+* the input devices four times wider (160 um, L 1 um), each in its own n-well on its
+  source, which lowers V_SG by about 0.1 V;
+* the tails, the shift node's source and the replica's source on one weak-inversion
+  mirror at L = 4 um, with the shift node's source 5.5 % above a tail, so the junctions
+  at V_mid run about 12 mV above the replica and the span sits on the straight part;
+* xrls raised to 2590 um of rsil.
+
+gmsweep on that cell, with the substrate node and the two-copy sub_pnp in place
+(schematic, worst deviation from the minimax line and range):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Present cell, beta 2 / 10
+     - First attempt, beta 2 / 10
+   * - tt
+     - 1.91 / 1.88 dB, 43.9 / 42.9 dB
+     - 0.75 / 0.79 dB, 41.4 / 40.4 dB
+   * - ss_cold
+     - 2.77 / 2.65 dB, 45.2 / 44.6 dB
+     - 1.07 / 1.01 dB, 41.5 / 41.3 dB
+   * - ff_hot
+     - 1.96 / 2.04 dB, 37.0 / 35.5 dB
+     - 1.21 / 1.30 dB, 34.5 / 33.3 dB
+   * - ff, 85 C, 1.08 V
+     - 1.99 / 2.06 dB, 36.6 / 35.2 dB
+     - 1.17 / 1.28 dB, 33.4 / 32.4 dB
+   * - ss, 85 C, 1.08 V
+     - not run
+     - 0.83 / 0.89 dB, 38.0 / 36.1 dB
+
+It was not kept. stab on that cell (``signoff sim signoff/txmixer.toml ctrl stab --corner
+tt,ss_cold,ff_hot``) gave a phase margin at VCTRL 0.2 V of 37.0, 42.9 and 34.3 degrees
+at tt, ss_cold and ff_hot, against the 45 degrees of ctrl_stability, with the crossover
+near 8.6 MHz. At 0.6 V it gave 49.3 and 52.8 degrees at tt and ss_cold, and at ff_hot the
+run stopped with a time step too small in the buffer p-well's isolation diode. The loop
+error (0.44, 0.50 and 0.87 mV) and V_mid held. The likely cause, not yet shown by a run,
+is the drain capacitance of the wide weak-inversion sources on Y and REP: about 0.2 pF
+on Y behind the 41 kohm of xrls and 0.3 pF on REP, two poles near 15 MHz. A capacitor
+across xrls, or narrow sources for Y and REP on a mirror of their own, is the next thing
+to try, with stab at every corner before the transient sweep. The first attempt's cell is the patch gain_line_attempt1.patch beside this note, against
+cells/txmix_ctrl.sp, so that its runs can be made again.
+
+The deviation that gmsweep reads for the first attempt is 1.30 dB at worst, within the
+specification's 1.5 dB but short of the 1.0 dB aimed at, because the hot corners keep
+the bend that the junction's ideality puts at the bottom of the span.
