@@ -18,12 +18,12 @@ rload rfout 0 50
 
 * The blocks of txmix, wired as in cells/txmix.sp, with the probe between the
 * buffer's output (wella) and the WELL net of the core (wellb).
-xbias vdd 0 vmid vbbcm icore icas ictrl iptc iptd irail txmix_bias pnp_beta={pnp_beta}
-xctrl vdd 0 vctrl vmid scm rep wella ictrl iptc vneg txmix_ctrl
+xbias vdd 0 vmid vbbcm icore icas ictrl iptc iptd irail iptv iptr txmix_bias pnp_beta={pnp_beta}
+xctrl vdd 0 vctrl vmid scm rep wella ictrl iptc iptv vneg txmix_ctrl
 xcore vdd 0 bbp bbn lop lon outp outn wellb sp sn scm rep icore icas vbbcm txmix_core
 xcomb outp outn rfin 0 txmix_comb
 xdrv vdd 0 rfin rfout iptd txmix_drv
-xrail vdd 0 vneg vmid irail txmix_rail
+xrail vdd 0 vneg vmid irail iptr txmix_rail
 xpnpp sp wellb 0 sub_pnp units=6 beta={pnp_beta}
 xpnpn sn wellb 0 sub_pnp units=6 beta={pnp_beta}
 xpnpr rep wellb 0 sub_pnp units=2 beta={pnp_beta}

@@ -10,12 +10,12 @@
 .include txmix_rail.sp
 
 .subckt txmix VDD VSS BBP BBN LOP LON VCTRL RFOUT VBBCM pnp_beta=2
-xbias VDD VSS VMID VBBCM ICORE ICAS ICTRL IPTC IPTD IRAIL txmix_bias pnp_beta={pnp_beta}
-xctrl VDD VSS VCTRL VMID SCM REP WELL ICTRL IPTC VNEG txmix_ctrl
+xbias VDD VSS VMID VBBCM ICORE ICAS ICTRL IPTC IPTD IRAIL IPTV IPTR txmix_bias pnp_beta={pnp_beta}
+xctrl VDD VSS VCTRL VMID SCM REP WELL ICTRL IPTC IPTV VNEG txmix_ctrl
 xcore VDD VSS BBP BBN LOP LON OUTP OUTN WELL SP SN SCM REP ICORE ICAS VBBCM txmix_core
 xcomb OUTP OUTN RFIN VSS txmix_comb
 xdrv VDD VSS RFIN RFOUT IPTD txmix_drv
-xrail VDD VSS VNEG VMID IRAIL txmix_rail
+xrail VDD VSS VNEG VMID IRAIL IPTR txmix_rail
 
 * substrate PNPs of the bleed and replica junctions
 * They sit here, outside the drawn core, so they stay after extraction.

@@ -1,5 +1,5 @@
 * txmix bias: constant-gm core, PTAT copy, V_mid and VBBCM
-.subckt txmix_bias VDD VSS VMID VBBCM ICORE ICAS ICTRL IPTC IPTD IRAIL pnp_beta=2
+.subckt txmix_bias VDD VSS VMID VBBCM ICORE ICAS ICTRL IPTC IPTD IRAIL IPTV IPTR pnp_beta=2
 
 * constant-gm core
 xunit nbias nbias VSS VSS sg13_lv_nmos w=40u l=1u ng=4 ; weak inversion at 10 uA, so delta-V is close to PTAT
@@ -41,6 +41,8 @@ xrail IRAIL gmgate VSS VSS sg13_lv_nmos w=8u l=8u ng=2 ; 10 uA
 
 * PTAT outputs
 xptc IPTC ptatgate VSS VSS sg13_lv_nmos w=6.6u l=8u ng=2 ; 8 uA
+xptv IPTV ptatgate VSS VSS sg13_lv_nmos w=8.4u l=8u ng=2 ; about 11 uA, its drain 0.15 V above IPTC's, for the tails' former 5.6 uA at tt
+xrailptat IPTR ptatgate VSS VSS sg13_lv_nmos w=13.2u l=8u ng=4 ; 16.5 uA, the rail's feed
 xptdcore IPTD pbias VDD VDD sg13_lv_pmos w=40u l=4u ng=4 ; core share of 20 uA
 xptdlift IPTD copydrain VDD VDD sg13_lv_pmos w=40u l=4u ng=4 ; lift share of 20 uA
 

@@ -1,15 +1,19 @@
 * txmix gain control: PTAT V-to-I, level shift and WELL buffer
-.subckt txmix_ctrl VDD VSS VCTRL VMID SCM REP WELL ICTRL IPTC VNEG
+.subckt txmix_ctrl VDD VSS VCTRL VMID SCM REP WELL ICTRL IPTC IPTV VNEG
 
 * open pin gives minimum gain
 xrpd VCTRL VSS VSS rhigh w=0.5u l=385u
 
 * PTAT mirror, 8 uA in
-* wide, so the tails keep 0.1 V of V_DSsat with VCTRL at 0.6 V
 xpd IPTC IPTC VDD VDD sg13_lv_pmos w=16u l=2u ng=2
-* V-to-I tails, 5.5 uA each
-xpta ta IPTC VDD VDD sg13_lv_pmos w=11u l=2u ng=1
-xptb tb IPTC VDD VDD sg13_lv_pmos w=11u l=2u ng=1
+* V-to-I tails, 5.5 uA each, from their own PTAT input
+* With VCTRL at 0.6 V the pair's sources sit only 0.08 to 0.13 V below a 1.08 V
+* supply. Tails at xpd's density lose 12 % there and raised the bleed by 77 %
+* at ss, 85 C. At an eighth of that density they run in weak inversion and
+* lose about 2 %, and they need a gate of their own for it.
+xptd IPTV IPTV VDD VDD sg13_lv_pmos w=352u l=4u ng=32
+xpta ta IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
+xptb tb IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
 * one tail into the shift node, one and a half into the replica
 * The replica keeps what the V-to-I copy leaves, 2.75 uA at mid control, so a side
 * carries 8.25 uA there and about 0.2 mA of well current at full bleed, which the

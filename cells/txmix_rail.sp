@@ -1,10 +1,12 @@
 * txmix rail: negative charge pump, current feed and shunt regulator for VNEG
-.subckt txmix_rail VDD VSS VNEG VMID IREF
+.subckt txmix_rail VDD VSS VNEG VMID IREF IPTAT
 
 * bias, 10 uA sunk by the bias cell
 xbiasdiode IREF IREF VDD VDD sg13_lv_pmos w=4u l=2u
 xstarvefeed starven IREF VDD VDD sg13_lv_pmos w=8u l=2u ; 20 uA
 xstarvediode starven starven VSS VSS sg13_lv_nmos w=4u l=2u
+* PTAT reference for the feed, 16.5 uA sunk by the bias cell
+xptatdiode IPTAT IPTAT VDD VDD sg13_lv_pmos w=6.6u l=2u
 * quiet copy of IREF for the feed and the amplifier
 * The ring's sources kick IREF by about 7 mV, which moved the feed by some 7 %.
 xquietfilter IREF quiet VSS rppd w=1u l=92u ; about 25 kohm
@@ -73,11 +75,15 @@ xpumpwell P VDD VSS isolbox w=40u l=20u
 * reservoir at P
 xreservoir P VSS cap_cmim w=36u l=36u
 
-* current feed from VNEG into P, 21 times 20 uA
+* current feed from VNEG into P, 21 times 24 uA
 * A mirror referred to P passes the pump ripple to VNEG only through its output
 * conductance, where a resistor from P would pass all of it. The cascode keeps
 * the gate of xfeed within the oxide limit when P nears -VDD.
-xfeedsource feedtop quiet VDD VDD sg13_lv_pmos w=8u l=2u
+* The load follows the bias cell's currents. The buffer's fixed sinks are
+* constant-gm and the bleed's base current at full bleed is PTAT, so the feed
+* sums a copy of each.
+xfeedsource feedtop quiet VDD VDD sg13_lv_pmos w=3u l=2u ; 7.5 uA constant-gm
+xfeedptat feedtop IPTAT VDD VDD sg13_lv_pmos w=6.6u l=2u ; 16.5 uA PTAT
 xfeedcascode feedgate VSS feedtop feedtop sg13_lv_pmos w=4u l=0.5u
 xfeeddiode feedgate feedgate P P sg13_lv_nmos w=4u l=2u
 xfeed VNEG feedgate P P sg13_lv_nmos w=84u l=2u ng=21 ; long, for less gm per uA

@@ -28,7 +28,7 @@ a regulated rail at -V_mid/2 (about -0.2 V) from an on-chip charge pump (`txmix_
    | PTAT, Vmid|       | level shift |SCM, REP | pair, bleed array,| OUTN  +-----------+        | Ld, match |
    | start-up  |       | WELL buffer |         | replica, PMOS quad|                           +-----------+
    +-----------+       +-------------+         +-------------------+
-     |     |  IRAIL          ^  VNEG                ^   ^      ^   ^     SP, SN, REP: sub_pnp to the substrate
+     |     |  IRAIL, IPTR    ^  VNEG                ^   ^      ^   ^     SP, SN, REP: sub_pnp to the substrate
      |     +-----> +------------+                  BBP BBN    LOP LON
      |  VMID       | txmix_rail |  ring, cross-coupled pump, feed, shunt regulator
      +-----------> +------------+
