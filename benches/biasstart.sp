@@ -20,9 +20,9 @@ rload rfout 0 50
 
 * The blocks of txmix, wired as in cells/txmix.sp, except the rail. Its pump sets the
 * time step of every whole-IP start-up run, so here VNEG is held at its set point and
-* the bias cell's IRAIL sink drives a copy of the rail's own bias diode.
-xbias vdd 0 vmid vbbcm icore icas ictrl iptc iptd irail txmix_bias pnp_beta={pnp_beta}
-xctrl vdd 0 vctrl vmid scm rep well ictrl iptc vneg txmix_ctrl
+* the bias cell's IRAIL and IPTR sinks drive copies of the rail's own bias diodes.
+xbias vdd 0 vmid vbbcm icore icas ictrl iptc iptd irail iptv iptr txmix_bias pnp_beta={pnp_beta}
+xctrl vdd 0 vctrl vmid scm rep well ictrl iptc iptv vneg txmix_ctrl
 xcore vdd 0 bbp bbn lop lon outp outn well sp sn scm rep icore icas vbbcm txmix_core
 xcomb outp outn rfin 0 txmix_comb
 xdrv vdd 0 rfin rfout iptd txmix_drv
@@ -37,6 +37,7 @@ cwrfin rfin 0 40f
 cwwell well 0 50f
 cwscm scm 0 10f
 xraildiode irail irail vdd vdd sg13_lv_pmos w=4u l=2u
+xrailptat iptr iptr vdd vdd sg13_lv_pmos w=6.6u l=2u
 vneg vneg 0 -0.2
 
 * running state, for the operating point only

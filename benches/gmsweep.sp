@@ -21,11 +21,12 @@ vmeterp outp 0 0
 vmetern outn 0 0
 
 * An operating point holds no pump, so the rail's VNEG is held at its set point and
-* the bias cell's IRAIL sink drives a copy of the rail's own bias diode.
-xbias vdd 0 vmid vbbcm icore icas ictrl iptc iptd irail txmix_bias pnp_beta={pnp_beta}
-xctrl vdd 0 vctrl vmid scm rep well ictrl iptc vneg txmix_ctrl
+* the bias cell's IRAIL and IPTR sinks drive copies of the rail's own bias diodes.
+xbias vdd 0 vmid vbbcm icore icas ictrl iptc iptd irail iptv iptr txmix_bias pnp_beta={pnp_beta}
+xctrl vdd 0 vctrl vmid scm rep well ictrl iptc iptv vneg txmix_ctrl
 xcore vdd 0 bbp bbn lop lon outp outn well sp sn scm rep icore icas vbbcm txmix_core
 xraildiode irail irail vdd vdd sg13_lv_pmos w=4u l=2u
+xrailptat iptr iptr vdd vdd sg13_lv_pmos w=6.6u l=2u
 vneg vneg 0 -0.2
 xpnpp sp well arraysub sub_pnp units=6 beta={pnp_beta}
 xpnpn sn well arraysub sub_pnp units=6 beta={pnp_beta}
