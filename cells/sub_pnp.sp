@@ -7,9 +7,9 @@
 * two sense copies of one unit, at V_EB and sense_step V_T below it
 * A PNP multiplies only the current that the emitter injects, not the junction's
 * depletion charge. One copy's current also carries that charge's displacement
-* current, which times beta put about 1 pF on each source node at beta 10. The
-* difference of the two copies keeps the injected current within 0.5 % up to an
-* ideality of 1.2 (1.6 % low at 1.5), and their displacement currents nearly cancel.
+* current, which times beta put about 1.4 pF on each source node at beta 10. The
+* difference of the two copies cancels 76 to 89 % of it and reads the DC current
+* 2 to 4 % low at the bottom of the span when hot (design review W9).
 esense es 0 e b 1
 vsense es esj 0
 xsense esj 0 esj bleed_unit

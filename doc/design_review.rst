@@ -17,6 +17,12 @@ V_mid that the V_mid design note describes, by a reviewer who had no part in it,
 hand from the note and the cells with no simulation. The feed is not in the cell, and
 each finding is to be met when it is built.
 
+R29 to R35 come from a review of the circuit once the corners had closed, by a reviewer
+who had no part in it, with runs of the CI records and hand runs of copies of the decks.
+W6 to W13 come from a review of the first attempt at a straighter gain curve (design
+note "Gain curve against a straight dB line") by a reviewer who had no part in it, who
+ran scratch copies of the proposal's cells. The attempt was not built.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 34 8 30 23
@@ -336,3 +342,116 @@ each finding is to be met when it is built.
      - minor
      - Give the pair and its operating point in the netlist and the note.
      - as W1
+   * - R29
+     - At full bleed the PNPs put 0.37 to 0.42 mA into the substrate at beta 2, returned
+       through a fixed 50 ohm, and WELL's n-well had no junction to the substrate, so no
+       bench could see the substrate rise or WELL's n-well forward-bias.
+     - serious
+     - Tap plan, local substrate node ARRAYSUB with its derived return (1.18 kohm) and
+       WELL's n-well junction (design note on the substrate return); well_forward_bias
+       reads WELL against ARRAYSUB. It now misses: -0.39 V at tt, -0.55 V at ss_cold,
+       -0.32 V at ff_hot against -0.3 V. Taps cannot close it.
+     - well_forward_bias (pending)
+   * - R30
+     - The rail's feed was 42 times a constant-gm current while its load, the base
+       current at full bleed, follows the PTAT replica current, and the V-to-I tails lost
+       V_SD at 1.08 V; at ss, 85 C, 1.08 V the shunt kept 0.85 uA.
+     - serious
+     - Feed with a PTAT part from the bias cell, V-to-I tails in weak inversion on their
+       own PTAT input (design note on the negative rail).
+     - rail_shunt_spare; ctrl, startup and stab rows at ss, 85 C, 1.08 V
+   * - R31
+     - The rail bench fed IREF from an ideal 10 uA and loaded the rail below the IP's
+       full-bleed load, so it could not see the limit.
+     - serious
+     - The rail bench takes IREF from the bias cell and the IP's worst full-bleed load
+       with margin.
+     - rail_shunt_spare
+   * - R32
+     - CI took 248 minutes of user time, with no room for the layout and the model on a
+       machine of 2 cores.
+     - serious
+     - The start-up fault reruns a short bench of the bias cell (biasstart, about 45 s
+       for three corners instead of 416 s of whole-IP runs); the rest is open.
+     - ci_time (pending), CI time in the README
+   * - R33
+     - 2 x LO leaves RFOUT above the wanted sideband, and at VCTRL 0.2 V the two sidebands
+       differ by 2.1 to 4.6 dB.
+     - serious
+     - Open. conv and the sweep print 2 x LO against the wanted sideband (lo2_dbc).
+     - output_harmonics (pending); make sweep
+   * - R34
+     - conv reads ss_cold before the loop has settled (LO rejection 34.6 to 65.5 dB in
+       windows ending 0.8 to 1.4 us).
+     - moderate
+     - Open for conv. The sweep bench reads two windows ending at 1.2 and 1.4 us and
+       prints the change between them.
+     - make sweep (drift_db)
+   * - R35
+     - The gain deviates from the best straight dB line by 1.65 to 2.17 dB on
+       transistors.
+     - serious
+     - make sweep and gmsweep measure it; sub_pnp no longer multiplies its sense copy's
+       displacement current; a first attempt on the V-to-I reached 1.30 dB on gmsweep
+       but failed W6 and was not built.
+     - gain_linearity (pending), make sweep
+   * - W6
+     - The first attempt takes the buffer loop's phase margin at VCTRL 0.2 V to 36.0,
+       42.5, 32.7 and 29.8 degrees (tt, ss_cold, ff_hot, ff_hot at beta 10): a pole at Y
+       from the larger xrls against the drains of the wide xpty and xptr.
+     - serious
+     - Keep Y and REP light (cascoded or narrow sources), then stab at both ends at
+       every corner and at ff, 85 C, 1.08 V with beta 10.
+     - ctrl_stability
+   * - W7
+     - At ss, 85 C, 1.08 V the first attempt deviates by 1.76 and 1.80 dB (beta 2 and
+       10), which its sweep left out.
+     - serious
+     - Sweep every corner and both hot crossings, and the passives crossings.
+     - make sweep, gmsweep
+   * - W8
+     - The V-to-I is not linear when hot (shift steps 13.4 to 21.9 mV at ff_hot) and most
+       of the offset is the NMOS mirrors' Early effect: xna at 0.41 V leaves xva 49 mV of
+       V_SD at 0.2 V and the copies 0.07 to 0.2 V off their diodes' V_DS.
+     - serious
+     - Match the mirror drains, give xva 4 V_T at ff_hot and the hot crossings, set the
+       offset with xpty alone.
+     - gmsweep shift_mv at every corner
+   * - W9
+     - About half of the kit's junction current at the bottom of the span at 85 C is
+       recombination, which sub_pnp multiplies by beta, overstating G_j there by 2.0 to
+       5.1 dB; the two-copy collector cancels only 76 to 89 % of the displacement current
+       and reads the DC current 2.1 to 3.6 % low when hot.
+     - serious
+     - A collector law of the kit's ideal terms only, as a B-source of V_EB and
+       temperature with the mismatch draws, checked within 1 % in the junction bench.
+     - junction (to be extended)
+   * - W10
+     - An over-driven VCTRL does not bound the bleed: at ff_hot the shift reaches 277 mV
+       at VDD, the bleed takes all of I1 from 0.7 V, and with the real rail VNEG rises to
+       +85 mV; the present circuit also loses the rail at ff_hot.
+     - moderate
+     - Clamp the V-to-I's input near V_mid + 0.25 V or limit the WELL sink below the
+       feed; add ctrl cases at VCTRL 0 V and VDD.
+     - ctrl at VCTRL = VDD (to be written)
+   * - W11
+     - The first attempt raises the full-bleed current per unit by 39 % at ff_hot, the
+       well current from 330 to 405 uA and the substrate current from 387 to 536 uA.
+     - moderate
+     - Fix W8 first, then size the rail's PTAT feed for ff_hot with 25 % spare.
+     - rail_shunt_spare, well_forward_bias
+   * - W12
+     - The kit's statistical model draws rhigh, rsil and rppd independently, so sigma(S)
+       is 5.7 %; rhigh alone at its worst case takes the range at ff, 85 C, 1.08 V,
+       beta 10 from 33.2 to 30.0 dB.
+     - moderate
+     - Budget S at +-17 % and keep range margin for it, or make the shift from like
+       resistors.
+     - gain_range rows; a split run outside CI
+   * - W13
+     - Figures of the proposal that the runs do not bear out: rhigh at 8 um is 26.2 kohm,
+       the sweep and the transient differ by 1.0 dB at the bottom step at tt, the
+       exploratory collector had no mismatch draws.
+     - minor
+     - Corrected in the design note; the built sub_pnp keeps its draws.
+     - junction

@@ -275,12 +275,13 @@ left out) split the S into these causes:
 * At beta 10 a fault of the bench model bent the bottom further. sub_pnp multiplied the
   whole current of its sense copy by beta, the displacement current of the copy's
   depletion charge included, which put beta times the unit count times a unit's junction
-  capacitance on each source node, about 1 pF a side at beta 10 and 0.2 pF at beta 2. A
+  capacitance on each source node, about 1.4 pF a side at beta 10 and 0.2 pF at beta 2. A
   substrate PNP multiplies only the current that the emitter injects; its transit time
   (about 0.4 ns across a 1 um n-well base) adds some 14 fF at the bottom of the span. At
   ss_cold with beta 10 the bottom read 3.8 dB high at 5 MHz and the deviation rose from
   1.78 to 2.45 dB. sub_pnp now takes the difference of two sense copies, one at V_EB and
-  one 6 V_T below it, whose displacement currents nearly cancel. The junction bench reads
+  one 6 V_T below it, which cancels 76 to 89 % of the displacement current (design
+  review W9). The junction bench reads
   the collector current within 0.94 % of beta times the kit's current at 85 C and 0.21 %
   at 27 C (``signoff sim signoff/txmixer.toml junction --corner tt``).
 
@@ -289,7 +290,7 @@ First attempt at a straighter curve
 
 The control law was kept and the V-to-I and the shift rebuilt in txmix_ctrl:
 
-* R_in raised to about 73 kohm (197 um of rppd and 8 um of rhigh in series), so the half
+* R_in raised to about 77 kohm (197 um of rppd and 8 um of rhigh in series), so the half
   span takes about 40 % of a tail, and the rhigh fifth gives R_in a negative temperature
   coefficient, which makes R_ls / (R_in + 2/gm) follow T;
 * the input devices four times wider (160 um, L 1 um), each in its own n-well on its
@@ -306,7 +307,7 @@ gmsweep on that cell, with the substrate node and the two-copy sub_pnp in place
    :header-rows: 1
 
    * - Case
-     - Present cell, beta 2 / 10
+     - Cell of 318ced5, beta 2 / 10
      - First attempt, beta 2 / 10
    * - tt
      - 1.91 / 1.88 dB, 43.9 / 42.9 dB
@@ -334,7 +335,20 @@ is the drain capacitance of the wide weak-inversion sources on Y and REP: about 
 on Y behind the 41 kohm of xrls and 0.3 pF on REP, two poles near 15 MHz. A capacitor
 across xrls, or narrow sources for Y and REP on a mirror of their own, is the next thing
 to try, with stab at every corner before the transient sweep. The first attempt's cell is the patch gain_line_attempt1.patch beside this note, against
-cells/txmix_ctrl.sp, so that its runs can be made again.
+cells/txmix_ctrl.sp of 318ced5 (before the rail's feed took its own tails), so that its runs can be made again.
+
+With the rail's feed of the design note on the negative rail merged (its V-to-I tails in
+weak inversion on their own PTAT input), gmsweep at beta 2 reads 1.75 dB at tt, 2.85 dB
+at ss_cold and 1.68 dB at ff_hot, with ranges of 43.6, 43.8 and 36.7 dB (commit 38d93bb).
+
+A review of the first attempt by a reviewer who had no part in it (W6 to W13 of the
+design review) confirmed the phase margin miss with its cause, the drain capacitance on
+Y and REP behind the larger xrls, and found more. At ss, 85 C, 1.08 V, which the table
+leaves out, the first attempt deviates by 1.76 and 1.80 dB. Most of the offset comes from
+the NMOS Early effect in the V-to-I's mirrors rather than from xpty. And the bottom of
+the span when hot is bent largely by the bench model, because about half of the kit's
+junction current there is depletion-region recombination, which a PNP does not collect
+but sub_pnp multiplies by beta. The next attempt takes those first.
 
 The deviation that gmsweep reads for the first attempt is 1.30 dB at worst, within the
 specification's 1.5 dB but short of the 1.0 dB aimed at, because the hot corners keep
