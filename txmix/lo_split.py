@@ -38,7 +38,7 @@ STOP_S = 600e-9
 # kit device and its node count
 KIT_NODES = {"sg13_lv_pmos": 4, "sg13_lv_nmos": 4, "rsil": 3, "rppd": 3, "rhigh": 3, "cap_cmim": 2}
 # kit devices that draw no mismatch and take no mm_ok
-UNMATCHED = {"isolbox"}
+UNMATCHED = {"isolbox", "ptap1", "ddnwpsub"}
 TOP = "txmix"
 
 # group, what it holds, (cell, instance pattern) pairs
