@@ -380,10 +380,18 @@ current, so the bleed and the gain rise (0.7 dB) and so does the substrate curre
 supply current at tt rises by 0.13 mA, mostly the larger feed and the tails' own 11 uA,
 against a limit of 12 mA.
 
-Not run on the present cells: ``make crossings``, the rail and stab benches at
-ff, 85 C, 1.08 V with either passives (only the hand-run meters above cover it), beta 10,
-and mismatch samples. The ripple and load-step limits of the rail stay open (section
-"Not met yet").
+range at ff_hot (``signoff sim signoff/txmixer.toml range --corner ff_hot --samples 0 -j 2
+--out build/rail/range_a1``, schematic), where the range is smallest, gives 36.5 and
+34.8 dB at beta 2 and 10 (36.9 and 35.0 dB in the CI run of 316512d), and at ff, 85 C,
+1.08 V 34.3 and 33.0 dB (34.9 and 33.7 dB in the crossing runs), with 19.4 dB of gain at
+maximum control there (19.5 dB before). Both ends of the curve moved up at ff_hot
+(-14.5 and 22.0 dB at beta 2, against about -15.6 and 21.3 dB), the bottom by more than
+the top.
+
+Not run on the present cells: ``make crossings``, range at tt and ss_cold, the rail and
+stab benches at ff, 85 C, 1.08 V with either passives (only the hand-run meters above
+cover it), ctrl, startup, stab and the rail at beta 10, and mismatch samples. The ripple
+and load-step limits of the rail stay open (section "Not met yet").
 
 Figures
 -------
