@@ -10,7 +10,7 @@ xpd IPTC IPTC VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * With VCTRL at 0.6 V the pair's sources sit only 0.08 to 0.13 V below a 1.08 V
 * supply. Tails at xpd's density lose 12 % there and raised the bleed by 77 %
 * at ss, 85 C. At an eighth of that density they run in weak inversion and
-* lose about 2 %, and they need a gate of their own for it.
+* lose about 3 %, and they need a gate of their own for it.
 xptd IPTV IPTV VDD VDD sg13_lv_pmos w=352u l=4u ng=32
 xpta ta IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
 xptb tb IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
