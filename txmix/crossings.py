@@ -191,22 +191,29 @@ def collect(build, crossings=CROSSINGS):
             wanted["vctrl"] = entry.control
         found = [line for line in lines[crossing.run]
                  if line.bench == entry.bench and run_matches(line, crossing, wanted)]
-        if not found:
-            entry.reason = f"{log} has no run line of {entry.bench} at {crossing.corner} {wanted}"
-            continue
-        if len(found) > 1:
-            entry.reason = f"{log} has {len(found)} run lines of {entry.bench} at {crossing.corner} {wanted}"
-            continue
-        line = found[0]
-
-        figures = parse_figures(line.text)
-        if figures is None:
-            entry.reason = f"run void: {line.text}"
-            continue
-        entry.values, problems = wanted_figures(figures, FIGURES[entry.bench])
-        problems.append(check_deck(build / crossing.run / "spec" / entry.bench / line.folder, crossing))
-        entry.reason = "; ".join(problem for problem in problems if problem)
+        where = f"of {entry.bench} at {crossing.corner} {wanted}"
+        fill_entry(entry, found, lambda count: f"{log} has {count or 'no'} run line{'s' if count else ''} {where}",
+                   build / crossing.run / "spec" / entry.bench, crossing, FIGURES[entry.bench])
     return entries
+
+
+def fill_entry(entry, found, missing, folder, conditions, names):
+    """Take an entry's figures from its one run line, or say in entry.reason why not.
+
+    missing makes the reason from the count of lines found; folder holds the
+    bench's run folders, whose decks must show the conditions.
+    """
+    if len(found) != 1:
+        entry.reason = missing(len(found))
+        return
+    line = found[0]
+    figures = parse_figures(line.text)
+    if figures is None:
+        entry.reason = f"run void: {line.text}"
+        return
+    entry.values, problems = wanted_figures(figures, names)
+    problems.append(check_deck(folder / line.folder, conditions))
+    entry.reason = "; ".join(problem for problem in problems if problem)
 
 
 def write_csv(entries, path):

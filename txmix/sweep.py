@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from txmix.crossings import check_deck, parse_figures, read_run_lines, run_matches, wanted_figures
+from txmix.crossings import fill_entry, read_run_lines, run_matches
 
 BENCH = "sweep"
 CONTROLS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
@@ -154,18 +154,8 @@ def collect(build, cases, betas, controls=CONTROLS):
 
         wanted = dict(case.at, pnp_beta=entry.beta, vctrl=entry.control)
         found = [line for line in lines[case.name] if run_matches(line, case, wanted)]
-        if len(found) != 1:
-            entry.reason = f"{log} has {len(found) or 'no'} run lines of {BENCH} at {case.corner} {wanted}"
-            continue
-        line = found[0]
-
-        figures = parse_figures(line.text)
-        if figures is None:
-            entry.reason = f"run void: {line.text}"
-            continue
-        entry.values, problems = wanted_figures(figures, FIGURES)
-        problems.append(check_deck(build / case.name / "spec" / BENCH / line.folder, case))
-        entry.reason = "; ".join(problem for problem in problems if problem)
+        fill_entry(entry, found, lambda count: f"{log} has {count or 'no'} run lines of {BENCH} at {case.corner} {wanted}",
+                   build / case.name / "spec" / BENCH, case, FIGURES)
     return entries
 
 
