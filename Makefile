@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test signoff sim crossings sweep lo-split budget pnp-draw clean
+.PHONY: check test signoff sim crossings sweep gm-sweep lo-split budget pnp-draw clean
 
 check: test signoff
 
@@ -68,6 +68,18 @@ sweep:
 	$(foreach case,$(SWEEP_CASES),$(SWEEP_SIM) $(SWEEP_$(case)) --out $(SWEEP)/$(case) \
 		> $(SWEEP)/logs/$(case).log 2>&1; echo "exit status $$?" >> $(SWEEP)/logs/$(case).log;)
 	$(PYTHON) -m txmix.sweep $(SWEEP) --cases "$(SWEEP_CASES)" --betas $(SWEEP_BETAS)
+
+# Small-signal companion of the sweep: Gm of the transconductor at the nine control
+# points from operating points, at the corners and ff, 85 C, 1.08 V, beta 2 and 10;
+# a few seconds a corner, outside CI
+GMSWEEP := build/gmsweep
+gm-sweep:
+	signoff sim benches/sweep.toml gmsweep --samples 0 -j 3 --corner tt,ss_cold,ff_hot \
+		--at pnp_beta=2,10 --out $(GMSWEEP)/corners
+	signoff sim benches/sweep.toml gmsweep --samples 0 -j 2 --corner ff_hot --at vdd=1.08 \
+		--at pnp_beta=2,10 --out $(GMSWEEP)/ff_hot_low
+	$(PYTHON) -m txmix.gmsweep $(GMSWEEP)/corners
+	$(PYTHON) -m txmix.gmsweep $(GMSWEEP)/ff_hot_low
 
 # LO leakage split among device groups, about 2.5 hours on 3 cores; rewrites doc/data/lo_split.csv
 lo-split:

@@ -26,6 +26,8 @@ xdut vdd 0 bbp bbn lop lon vctrl rfout vbbcm txmix pnp_beta={pnp_beta}
 
 * An operating point holds no pump, so the rail starts near its running state:
 * VNEG and the pump node at their levels and the ring off its balance point.
+* That initial point converged by ngspice's dynamic gmin stepping in every run of the
+* CI run of dabbcef (three corners, beta 2 and 10), not by its transient fallback.
 .ic v(xdut.vneg)=-0.2 v(xdut.xrail.p)=-0.8 v(xdut.xrail.ring1)=0
 
 .control

@@ -281,3 +281,19 @@ on 8 cores is not met, and 2 cores would need about 119 of their 120 minutes. Th
 cascodes merged into one device a side took 7 % off a conv deck's time with its figures
 within 0.001 dB, but the change hands every sub_pnp other mismatch numbers and was not
 made.
+
+Start-up fault on a short bench
+-------------------------------
+
+The planted start-up fault reran bias_startup, and so the whole-IP startup deck (two
+ramps, 17 us with the pump running) at every corner, about 410 s on 8 cores. It now
+reruns bias_startup_held_rail, which reads the bias cell's start-up from the bench
+biasstart: the same two ramps and the same 5 % test, with every block of the IP as the
+bias cell's load except the rail, whose VNEG is held at its set point and whose bias
+diodes are copied. Without the pump's edges the run takes few time points. ``signoff sim
+signoff/txmixer.toml biasstart --corner tt,ss_cold,ff_hot`` took 18.8 s of wall time and
+43.8 s of user time for the three corners, and gave t_on of 0.367, 0.426 and 0.502 us,
+against 0.35, 0.41 and 0.50 us from startup. With the fault's patch applied to a copy it
+gave 6.1 us at tt, 11 us at ss_cold and 0.91 us at ff_hot, where leakage restarts the
+cell as it did in startup, so the row fails at two corners. The locked bias_startup row
+still runs on startup.

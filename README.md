@@ -48,65 +48,61 @@ a regulated rail at -V_mid/2 (about -0.2 V) from an on-chip charge pump (`txmix_
 
 ## Results
 
-Every figure below comes from `signoff run signoff/txmixer.toml` inside `.ci/run` on a
-clean clone of commit 316512d, simulated on the schematic (no layout is drawn yet), with
-nominal devices unless a row says samples. Typical is tt, 1.2 V, 27 C; ss_cold is ss,
-1.08 V, -40 C; ff_hot is ff, 1.32 V, 85 C, each with the passives at the matching
-extreme. A row still open stands in signoff/pending with its reason. The first cut's
-figures are in the design notes.
+The table gives the figures of the present circuit on the schematic, with nominal devices
+unless a row says samples. Typical is tt, 1.2 V, 27 C; ss_cold is ss, 1.08 V, -40 C;
+ff_hot is ff, 1.32 V, 85 C, each with the passives at the matching extreme. Figures
+marked (a) come from `signoff run signoff/txmixer.toml` inside `.ci/run` on a clean clone
+of commit dabbcef, which was stopped before it ended (see Checking below); (b) from
+`signoff sim` runs of the same circuit made while designing (design note on the negative
+rail, section "Feed against the full-bleed load", and design note on the substrate
+return); (c) from `signoff sim` of the same circuit at tt alone in this state of the
+project (ctrl and biasstart, build/ of the working tree). Every row still open stands in
+signoff/pending with its reason.
 
 | Row (specification's limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Conversion gain at maximum control, beta 2 (at least 8 dB) | 20.4 dB | 20.3 dB | 21.3 dB | conv |
-| Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.4 / 40.7 dB | 47.6 / 43.3 dB | 36.9 / 35.0 dB | range |
-| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.23 dB | 0.03 dB | 0.61 dB | tempco |
-| LO below the sideband, nominal devices | 54.3 dB | 34.6 dB | 49.2 dB | conv |
-| Largest tone off the mixer's products, against the sideband | -48.8 dBc | -46.7 dBc | -44.9 dBc | conv |
-| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB | 20.8 dB | 21.1 dB | range |
-| Output P1dB at maximum gain (at least -18 dBm) | -7.1 dBm | -7.7 dBm | -6.8 dBm | p1db |
-| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 24.2 dB (sample 3) | not run | not run | conv |
-| Supply current (at most 12 mA) | 7.35 mA | 5.26 mA | 9.89 mA | conv |
-| Gain from a supply ramp (at least 8 dB) | 20.4 dB | 20.7 dB | 21.2 dB | function |
-| S22 at 900 MHz (stretch, below -10 dB) | -16.1 dB | -10.4 dB | -19.7 dB | s22 |
-| Substrate current of the PNPs, beta 2 | 0.37 mA | 0.37 mA | 0.42 mA | conv |
-| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.0 / 63.1 | 60.9 / 60.2 | 48.7 / 63.0 | stab |
-| Loop error at either end of the span (project row, at most 2 mV) | 0.37 mV | 0.55 mV | 0.57 mV | ctrl |
-| V_mid (project row, 0.392 to 0.408 V) | 0.3990 V | 0.3937 V | 0.3941 V | ctrl |
-| WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.227 V | 0.105 V | 0.359 V | ctrl |
-| WELL at full bleed, beta 2 (project row, at least -0.3 V) | 0.029 V | -0.091 V | 0.166 V | ctrl |
-| VNEG at full bleed | -0.198 V | -0.196 V | -0.193 V | ctrl |
-| Bias start-up after the ramp (at most 5 us) | 0.35 us | 0.41 us | 0.50 us | startup |
-| VNEG within 10 % after the ramp (project row, at most 5 us) | 1.47 us | 1.39 us | 1.64 us | startup |
+| Conversion gain at maximum control, beta 2 (at least 8 dB) | 20.4 dB (a) | 18.7 dB (a) | 22.1 dB (a) | conv |
+| Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.6 / 43.8 dB (a) | 48.0 / 47.8 dB (a) | 36.7 / 35.5 dB (a) | range |
+| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB (a) | 19.2 dB (a) | 21.9 dB (a) | range |
+| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.96 dB (a) | 1.09 dB (a) | 1.04 dB (a) | tempco |
+| Output P1dB at maximum gain (at least -18 dBm) | -7.1 dBm (a) | -8.4 dBm (a) | -6.6 dBm (a) | p1db |
+| Supply current (at most 12 mA) | 7.48 mA (a) | 5.28 mA (a) | 10.07 mA (a) | conv |
+| LO below the sideband, nominal devices | 57.2 dB (a) | 59.1 dB (a) | 57.0 dB (a) | conv |
+| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | @@LO10@@ | not run | not run | conv |
+| 2 x LO at RFOUT against the wanted sideband | +1.4 dBc (a) | +2.0 dBc (a) | -0.8 dBc (a) | conv |
+| Current in the substrate return at full bleed, beta 2 | 0.37 mA (a) | 0.28 mA (a) | 0.49 mA (a) | conv |
+| WELL against the substrate under the array, beta 2 (project row, at least -0.3 V) | -0.39 V (b1) | -0.55 V (b1) | -0.32 V (b1) | ctrl |
+| Loop error at either end of the span (project row, at most 2 mV) | 0.35 mV (b2) | 0.57 mV (b2) | 0.60 mV (b2) | ctrl |
+| WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.229 V (b2) | 0.120 V (b2) | 0.354 V (b2) | ctrl |
+| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 55.2 / 65.3 (b2) | 60.0 / 67.0 (b2) | 49.8 / 64.8 (b2) | stab |
+| VNEG within 10 % after the ramp (project row, at most 5 us) | 1.41 us (b2) | 1.22 us (b2) | 1.69 us (b2) | startup |
+| Shunt's spare current at the rail bench's high load (project row, at least 25 %) | 30.9 % (b2) | 34.7 % (b2) | 29.2 % (b2) | rail |
+| Bias start-up with the rail held (project row, at most 5 us) | 0.36 us (c) | 0.43 us (b3) | 0.50 us (b3) | biasstart |
 
-| Crossing row (specification's limit) | Figure | Bench |
+| Crossing row at ss, 85 C, 1.08 V, beta 2 (limit) | Figure | Bench |
 |---|---|---|
-| Gain range at ff, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 34.9 / 33.7 dB | range |
-| Gain range at ss, 85 C, 1.08 V, beta 2 / 10 (at least 30 dB) | 43.5 / 39.9 dB | range |
-| Gain at maximum control at ff, 85 C, 1.08 V (at least 8 dB) | 19.5 dB | range |
+| Loop error (at most 2 mV) | 0.95 mV (b2) | ctrl |
+| WELL above VNEG (at least 0.05 V) | 0.171 V (b2) | ctrl |
+| VNEG within 10 % after the ramp (at most 5 us) | 0.41 us (b2) | startup |
+| Buffer phase margin at VCTRL 0.6 V (at least 45 degrees) | 67.6 (b2) | stab |
 
-The hot range, 27.5 and 22.4 dB at ff_hot in the first cut, and ss_cold, where the first
-cut lost the top of the span with WELL at its rail, are met with margin, and so are the
-crossing rows. The circuit is that of the previous CI run. What changed are the benches
-(design note on CI time): p1db drives -30, -27 and -24 dBm, which bracket the 1 dB point
-that the old -20 dBm step overshot by 4 dB, so OP1dB reads about 1 dB higher and
-closer to the 1 dB point itself; p1db and function run with a looser charge tolerance and tempco with a 1 ns step
-bound, each checked against the old setting; and the beta-10 and low-supply gain rows
-read the range bench's run at maximum control instead of conv runs of their own. The CI
-run of 9a5732d printed the same spur figures (-48.79, -46.68 and -44.87 dBc).
+(b1) ctrl on the circuit of 977e417, the substrate node with the earlier rail and
+sub_pnp. (b2) ctrl, stab, startup and rail on the circuit of 73c10da, the new rail's feed
+without the substrate node and the two-copy sub_pnp. (b3) biasstart on 5e40222, before the
+rail's new bias ports. The stab runs of the present sub_pnp with the substrate node and
+the earlier rail gave 53.6 and 48.9 degrees at VCTRL 0.2 V at tt and ff_hot.
 
-`make crossings` ran again on this circuit (design note "Corner crossings of the circuit
-with the negative rail"). The gain and the range hold at every crossing, but hot at
-1.08 V with beta 2 the rail does not hold VNEG (-0.14 V at ss, 85 C and -0.16 V at ff,
-85 C with wcs passives), so there the WELL loop runs open at the top of the span and the
-rail's start-up row would miss. These crossings are not sign-off corners, and they stand
-in signoff/pending.
-
-What stays open on the schematic is the rail (its capacity hot at low supply, ripple of
-3.5 to 6 mV, a 2.6 mV overshoot of one pre-driver node above VDD at ff_hot, CPU time),
-V_mid's dependence on the PNP's beta (the beta-following feed has had a review of its
-description, W1 to W5 of the design review, and is not built), an LO second harmonic at
-the output above the wanted sideband, and CI time. The gain linearity and the model
-agreement rows wait on the Verilog-A model, which is not built yet.
+The circuit meets every judged row except well_forward_bias, which reads WELL against the
+substrate under the bleed array since that node was modelled (design note on the
+substrate return): the PNPs' collector current lifts it by 0.42 to 0.49 V at beta 2, and
+the n-well junction is forward-biased by 0.39 to 0.55 V against the 0.3 V allowed. The
+gain curve itself is not yet a straight dB line: on transistors it deviates by 1.74 dB at
+tt (make sweep, circuit of 318ced5), and the small-signal sweep gmsweep reads 1.7 to
+2.9 dB over the corners on the present circuit (design note "Gain curve against a
+straight dB line"). gain_linearity and the model agreement rows wait on the Verilog-A
+model. The rest of what is open is the rail's ripple and oxide margin, V_mid against
+beta, 2 x LO at the output, the layout, the model, the error budget, the datasheet and CI
+time; signoff/pending lists each with its figures.
 
 ## Repository
 
@@ -151,11 +147,9 @@ It prints each curve's worst deviation from the best straight dB line, writes
 build/sweep/summary.csv and fails if any run gave no figure. SWEEP_CASES and SWEEP_BETAS
 narrow it. The runs are in the design note "Gain curve against a straight dB line".
 
-`.ci/run` on a clean clone of 9a5732d with shared/ beside it, alone on 8 cores, passed
-(exit 0, SIGNOFF OPEN) in 38.8 minutes with 237.6 minutes of user time: 1898 s in the
-spec check and 410 s in the planted fault. The benches of b45d53b took 40.5 and 249
-minutes in a signoff run alone (design note on CI time). The 30-minute aim on 8 cores is
-not met, and by user time 2 cores would need about 119 minutes of the 120 that CI allows,
-with no margin. A run pinned to 2 cores was not made. The results table comes from the
-earlier CI run of 316512d, whose benches and circuit are the same. The first cut took
-19 minutes on 8 cores and 60 when pinned to 2.
+`make gm-sweep` is its small-signal companion: the transconductor's Gm at the same nine
+points from operating points and .ac, with VNEG held and the LO static, a few seconds a
+corner. It shows where the curve bends (level shift, loop error, Gm at 1 kHz and 5 MHz)
+but reads the bottom of the span about 1 dB flatter than the transients.
+
+@@CI@@
