@@ -67,14 +67,16 @@ signoff/pending with its reason.
 | Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.96 dB (a) | 1.09 dB (a) | 1.04 dB (a) | tempco |
 | Output P1dB at maximum gain (at least -18 dBm) | -7.1 dBm (a) | -8.4 dBm (a) | -6.6 dBm (a) | p1db |
 | Supply current (at most 12 mA) | 7.48 mA (a) | 5.28 mA (a) | 10.07 mA (a) | conv |
+| Gain from a supply ramp (at least 8 dB) | 20.4 dB (a) | 18.8 dB (a) | 21.9 dB (a) | function |
+| S22 at 900 MHz (stretch, below -10 dB) | -16.1 dB (a) | -10.4 dB (a) | -19.7 dB (a) | s22 |
 | LO below the sideband, nominal devices | 57.2 dB (a) | 59.1 dB (a) | 57.0 dB (a) | conv |
-| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | @@LO10@@ | not run | not run | conv |
+| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 26.2 dB (a, sample 6) | not run | not run | conv |
 | 2 x LO at RFOUT against the wanted sideband | +1.4 dBc (a) | +2.0 dBc (a) | -0.8 dBc (a) | conv |
 | Current in the substrate return at full bleed, beta 2 | 0.37 mA (a) | 0.28 mA (a) | 0.49 mA (a) | conv |
 | WELL against the substrate under the array, beta 2 (project row, at least -0.3 V) | -0.39 V (b1) | -0.55 V (b1) | -0.32 V (b1) | ctrl |
 | Loop error at either end of the span (project row, at most 2 mV) | 0.35 mV (b2) | 0.57 mV (b2) | 0.60 mV (b2) | ctrl |
 | WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.229 V (b2) | 0.120 V (b2) | 0.354 V (b2) | ctrl |
-| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 55.2 / 65.3 (b2) | 60.0 / 67.0 (b2) | 49.8 / 64.8 (b2) | stab |
+| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.8 / 65.4 (a) | 60.3 / 60.4 (a) | 49.8 / 64.8 (b2) | stab |
 | VNEG within 10 % after the ramp (project row, at most 5 us) | 1.41 us (b2) | 1.22 us (b2) | 1.69 us (b2) | startup |
 | Shunt's spare current at the rail bench's high load (project row, at least 25 %) | 30.9 % (b2) | 34.7 % (b2) | 29.2 % (b2) | rail |
 | Bias start-up with the rail held (project row, at most 5 us) | 0.36 us (c) | 0.43 us (b3) | 0.50 us (b3) | biasstart |
@@ -152,4 +154,15 @@ points from operating points and .ac, with VNEG held and the LO static, a few se
 corner. It shows where the curve bends (level shift, loop error, Gm at 1 kHz and 5 MHz)
 but reads the bottom of the span about 1 dB flatter than the transients.
 
-@@CI@@
+`.ci/run` on a clean clone of dabbcef with shared/ beside it and an empty HOME (8 cores)
+installed the environment and passed pytest, and its `signoff run` had finished conv
+(with the ten samples), range, tempco, p1db, function and s22 and part of stab after
+62 minutes, when the session ended and the run was stopped. It shared the machine with
+up to two design simulations, so its time is no measure. The rows it had judged were met
+(figures marked (a) above). ctrl, startup, rail, junction, biasstart, the crossing rows
+and the planted fault had not run in it, so their figures come from the design runs
+named in the table. The commits after dabbcef change only comments, documents, the
+Makefile and the sweep's Python. The planted start-up fault now reruns biasstart instead
+of the whole-IP startup deck (design note on CI time), while the rail's new rows and its
+slower bench add about 31 minutes of one thread, so CI's user time is not yet near the
+130 minutes aimed at; ci_time in signoff/pending says so.
