@@ -157,7 +157,7 @@ but reads the bottom of the span about 1 dB flatter than the transients.
 `.ci/run` on a clean clone of dabbcef with shared/ beside it and an empty HOME (8 cores)
 installed the environment and passed pytest, and its `signoff run` had finished conv
 (with the ten samples), range, tempco, p1db, function and s22 and part of stab after
-62 minutes, when the session ended and the run was stopped. It shared the machine with
+about an hour, when the session ended and the run was stopped. It shared the machine with
 up to two design simulations, so its time is no measure. The rows it had judged were met
 (figures marked (a) above). ctrl, startup, rail, junction, biasstart, the crossing rows
 and the planted fault had not run in it, so their figures come from the design runs
