@@ -6,48 +6,67 @@ xrpd VCTRL VSS VSS rhigh w=0.5u l=385u
 
 * PTAT mirror, 8 uA in
 xpd IPTC IPTC VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+
 * V-to-I tails, 5.5 uA each, from their own PTAT input
-* With VCTRL at 0.6 V the pair's sources sit only 0.08 to 0.13 V below a 1.08 V
-* supply. Tails at xpd's density lose 12 % there and raised the bleed by 77 %
-* at ss, 85 C. At an eighth of that density they run in weak inversion and
-* lose about 3 %, and they need a gate of their own for it.
+* With VCTRL at 0.6 V the pair's sources sit only about 0.1 V below a 1.08 V supply,
+* so the tails run in weak inversion at L = 4 um, where they stay saturated there.
 xptd IPTV IPTV VDD VDD sg13_lv_pmos w=352u l=4u ng=32
 xpta ta IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
 xptb tb IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
-* one tail into the shift node, one and a half into the replica
-* The replica keeps what the V-to-I copy leaves, 2.75 uA at mid control, so a side
-* carries 8.25 uA there and about 0.2 mA of well current at full bleed, which the
-* rail can take at ss_cold.
-xpty Y IPTC VDD VDD sg13_lv_pmos w=11u l=2u ng=1
-xptr REP IPTC VDD VDD sg13_lv_pmos w=16.5u l=2u ng=2
+* one tail into the shift node, and the replica's feed, on the tails' own mirror
+* so that the shift has no offset at V_mid at any corner (on the constant-gm mirror
+* the shift node's source put 8 to 60 mV of offset between tt, ss_cold and ff_hot).
+xpty Y IPTV VDD VDD sg13_lv_pmos w=176u l=4u ng=16
+* The replica keeps what the V-to-I copies leave, 4.76 uA whatever the control, so
+* the junctions at V_mid carry three times that. Against 2.75 uA it lifts the span by
+* ln(4.76 / 2.75) = 0.55 V_T onto the straight part of the gain curve (gmsweep runs
+* in the design note on the gain line). An offset of the shift node's source did the
+* same at 27 C, but its 0.55 V_T follows rsil and fell to 0.44 V_T at -40 C; a
+* current ratio holds in V_T at every temperature.
+xptr REP IPTV VDD VDD sg13_lv_pmos w=328u l=4u ng=30
 
 * degenerated V-to-I
-* R_in plus 2/gm is about 60 kohm, so the 0.2 V half-span takes 3.3 of the 5.5 uA.
-* The shift saturates about 45 mV beyond the span's ends, where the bleed is some
-* five times its maximum and still well below I1.
-xva na VCTRL ta VDD sg13_lv_pmos w=40u l=1u ng=4
-xvb nb VMID tb VDD sg13_lv_pmos w=40u l=1u ng=4
-xrin ta tb VSS rppd w=1u l=123u
-xna na na VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-xnb nb nb VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-* cascoded copies hold their drains near the diodes' 0.4 V, so the shift has no offset
-xnay ya na VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-xnbr rb nb VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+* R_in, about 190 kohm, against 2/gm of about 12 kohm: the 0.2 V half-span takes
+* 18 % of a tail, so the shift stays linear within 0.3 % to the span's ends.
+* A third of R_in is rhigh (-2300 ppm/K) against rppd's +170 ppm/K, so that
+* R_ls / R_in follows T with rsil's 3100 ppm/K in R_ls; rppd alone fell 11 % short
+* of it from -40 to 85 C. A larger share overshoots at the bcs corner.
+* Each input device sits in its own n-well on its source, which lowers V_SG and leaves
+* the tails their room at 0.6 V, 1.08 V, -40 C.
+xva na VCTRL ta ta sg13_lv_pmos w=320u l=1u ng=32
+xvb nb VMID tb tb sg13_lv_pmos w=320u l=1u ng=32
+xrin ta tbr VSS rppd w=1u l=492u
+xrinh tbr tb VSS rhigh w=0.5u l=21.2u
+* NMOS mirrors in weak inversion at L = 4 um, each copy cascoded so that its drain
+* sits at its diode's V_GS. The kit's NMOS loses about 10 % of current per 0.2 V of
+* drain in weak inversion, and copies held 0.07 to 0.2 V off their diodes bent and
+* offset the shift. Their low V_GS leaves xva 0.25 V of V_SD at the span's bottom.
+xna na na VSS VSS sg13_lv_nmos w=40u l=4u ng=4
+xnb nb nb VSS VSS sg13_lv_nmos w=40u l=4u ng=4
+xnay ya na VSS VSS sg13_lv_nmos w=40u l=4u ng=4
+xnbr rb nb VSS VSS sg13_lv_nmos w=40u l=4u ng=4
 xkay Y ncas ya VSS sg13_lv_nmos w=4u l=1u ng=1
 xkbr REP ncas rb VSS sg13_lv_nmos w=4u l=1u ng=1
 
-* level shift Y - REP = S (VCTRL - VMID) T/T0, S about 0.40
-* rsil's 3100 ppm/K makes the shift PTAT against rppd at the input.
-xrls Y REP VSS rsil w=0.5u l=1750u
+* level shift Y - REP = S (VCTRL - VMID) T/T0, S about 0.36
+* rsil, about 72 kohm
+xrls Y REP VSS rsil w=0.5u l=5160u
+* about 1 pF across it, ten times the drain capacitance on Y, so that Y follows REP
+* above the loop's crossover; in the first attempt at a straighter curve, without it,
+* Y's pole behind a larger R_ls took the buffer's phase margin at VCTRL 0.2 V to 34 to
+* 43 degrees
+xcls Y REP cap_cmim w=26u l=26u
 
 * bias for the amplifier, 10 uA in
 xcd ICTRL ICTRL VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xcn nbias ICTRL VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xnd nbias nbias VSS VSS sg13_lv_nmos w=10u l=1u ng=2
-* cascode gate about 0.8 V, two stacked diodes
+* cascode gate, one V_GS of a copy's cascode above one of its mirror diode
+* The stack copies the two devices at their current density, so the copies' drains
+* sit at the diodes' V_GS at every corner.
 xcn2 ncas ICTRL VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-xnc1 ncas ncas ncm VSS sg13_lv_nmos w=8u l=1u ng=1
-xnc2 ncm ncm VSS VSS sg13_lv_nmos w=8u l=1u ng=1
+xnc1 ncas ncas ncm VSS sg13_lv_nmos w=7.3u l=1u ng=1
+xnc2 ncm ncm VSS VSS sg13_lv_nmos w=72.7u l=4u ng=8
 
 * input followers
 * Y and SCM sit near 0.9 V, too high for a pair with its load under a 1.08 V supply,
