@@ -51,11 +51,10 @@ xkbr REP ncas rb VSS sg13_lv_nmos w=4u l=1u ng=1
 * level shift Y - REP = S (VCTRL - VMID) T/T0, S about 0.36
 * rsil, about 72 kohm
 xrls Y REP VSS rsil w=0.5u l=5160u
-* about 1 pF across it, ten times the drain capacitance on Y, so that Y follows REP
-* above the loop's crossover; in the first attempt at a straighter curve, without it,
-* Y's pole behind a larger R_ls took the buffer's phase margin at VCTRL 0.2 V to 34 to
-* 43 degrees
-xcls Y REP cap_cmim w=26u l=26u
+* about 2 pF across it, some ten times the drain capacitance of xpty and xkay on Y, so
+* that Y follows REP above the loop's crossover. Without it the buffer's phase margin
+* at VCTRL 0.6 V, ff_hot, was 24 degrees, with 1 pF 47 degrees, with 2 pF 59 degrees.
+xcls Y REP cap_cmim w=37u l=37u
 
 * bias for the amplifier, 10 uA in
 xcd ICTRL ICTRL VDD VDD sg13_lv_pmos w=4u l=2u ng=1
