@@ -423,9 +423,16 @@ ran scratch copies of the proposal's cells. The attempt was not built.
        5.1 dB; the two-copy collector cancels only 76 to 89 % of the displacement current
        and reads the DC current 2.1 to 3.6 % low when hot.
      - serious
-     - A collector law of the kit's ideal terms only, as a B-source of V_EB and
-       temperature with the mismatch draws, checked within 1 % in the junction bench.
-     - junction (to be extended)
+     - Done. The collector is beta times the kit's ideal (bottom and STI-edge) junction
+       current, a B-source of V_EB and temperature from the kit's JUNCAP2 parameters,
+       with the mismatch draws kept and no sense copy. The junction bench reads it
+       within 2.2e-5 % of beta times a reference of the kit's JUNCAP2 code with its
+       recombination off, from 0.5 to 150 uA, -40 to 85 C, tt, ss_cold and ff_hot
+       (``signoff sim signoff/txmixer.toml junction --corner tt,ss_cold,ff_hot``).
+       gmsweep at beta 2 / 10 went from 1.75 / 1.72, 2.85 / 2.77 and 1.68 / 1.76 dB to
+       1.69 / 1.43, 2.82 / 2.60 and 1.47 / 1.23 dB at tt, ss_cold and ff_hot (design
+       note "Gain curve against a straight dB line").
+     - junction (pnp_err_pct, ideal_pct)
    * - W10
      - An over-driven VCTRL does not bound the bleed: at ff_hot the shift reaches 277 mV
        at VDD, the bleed takes all of I1 from 0.7 V, and with the real rail VNEG rises to

@@ -279,11 +279,45 @@ left out) split the S into these causes:
   substrate PNP multiplies only the current that the emitter injects; its transit time
   (about 0.4 ns across a 1 um n-well base) adds some 14 fF at the bottom of the span. At
   ss_cold with beta 10 the bottom read 3.8 dB high at 5 MHz and the deviation rose from
-  1.78 to 2.45 dB. sub_pnp now takes the difference of two sense copies, one at V_EB and
-  one 6 V_T below it, which cancels 76 to 89 % of the displacement current (design
-  review W9). The junction bench reads
-  the collector current within 0.94 % of beta times the kit's current at 85 C and 0.21 %
-  at 27 C (``signoff sim signoff/txmixer.toml junction --corner tt``).
+  1.78 to 2.45 dB. The next version took the difference of two sense copies, one at
+  V_EB and one 6 V_T below it, which cancelled 76 to 89 % of the displacement current
+  but still multiplied the kit's recombination current, about two thirds of the kit's
+  junction current at the bottom of the span at 85 C (design review W9). sub_pnp now
+  has no sense copy. Its collector is beta times the kit's ideal junction current alone,
+  a law of V_EB and temperature written from the kit's junction parameters (junction
+  note), which the junction bench reads within 2.2e-5 % of beta times the kit's ideal
+  current at -40, 27 and 85 C.
+
+gmsweep before and after that change (schematic, ``signoff sim benches/sweep.toml gmsweep
+--corner tt,ss_cold,ff_hot --samples 0 -j 2 --at pnp_beta=2,10``, on the circuit of
+38491bd with the two-copy sub_pnp and with the ideal law), worst deviation from the
+minimax line and range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Two-copy sub_pnp, beta 2 / 10
+     - Ideal law, beta 2 / 10
+   * - tt
+     - 1.75 / 1.72 dB, 43.6 / 42.6 dB
+     - 1.69 / 1.43 dB, 44.3 / 44.7 dB
+   * - ss_cold
+     - 2.85 / 2.77 dB, 43.8 / 43.5 dB
+     - 2.82 / 2.60 dB, 44.0 / 44.3 dB
+   * - ff_hot
+     - 1.68 / 1.76 dB, 36.7 / 35.3 dB
+     - 1.47 / 1.23 dB, 38.2 / 38.4 dB
+
+Gm at 5 MHz at the bottom of the span falls by 0.2 to 0.6 dB at beta 2 and by 0.8 to
+1.4 dB at beta 10, and at the top it rises by up to 2.0 dB (ff_hot, beta 10), which we
+read as less collector current taking less of I1 from the input pair. At 1 kHz the
+bottom falls by about 1 dB at tt and ff_hot with beta 10 (the recombination no longer
+multiplied) but by 0.04 dB at ss_cold, where the 0.75 dB at 5 MHz is the displacement
+current that the two copies left. The steps per
+0.05 V at ff_hot, beta 10 span 2.6 to 5.6 dB before and 3.4 to 5.9 dB after. ss_cold
+barely moves, since the junctions there are ideal to 99 % and more, so its 2.8 dB
+deviation is not the bench model's.
 
 First attempt at a straighter curve
 -----------------------------------
@@ -348,7 +382,8 @@ leaves out, the first attempt deviates by 1.76 and 1.80 dB. Most of the offset c
 the NMOS Early effect in the V-to-I's mirrors rather than from xpty. And the bottom of
 the span when hot is bent largely by the bench model, because about half of the kit's
 junction current there is depletion-region recombination, which a PNP does not collect
-but sub_pnp multiplies by beta. The next attempt takes those first.
+but sub_pnp multiplied by beta. The next attempt takes those first; sub_pnp's part is
+done (above).
 
 The deviation that gmsweep reads for the first attempt is 1.30 dB at worst, within the
 specification's 1.5 dB but short of the 1.0 dB aimed at, because the hot corners keep
