@@ -29,10 +29,9 @@ xdrv vdd 0 rfin rfout iptd txmix_drv
 xpnpp sp well arraysub sub_pnp units=6 beta={pnp_beta}
 xpnpn sn well arraysub sub_pnp units=6 beta={pnp_beta}
 xpnpr rep well arraysub sub_pnp units=2 beta={pnp_beta}
-xwellsub well arraysub ddnwpsub mf=1e-4 abus=2.5616e6 pbs=1.8492e6
-rspread arraysub arraytap 1.181k
-xtapmid arraytap 0 ptap1 R={1/(13.125e-12/9.8e-10 + 88.1e-6/9.8e-4)} w=0.3u l=43.75u
-xtapring arraytap 0 ptap1 R={1/(141.42e-12/9.8e-10 + 214.28e-6/9.8e-4)} w=1.32u l=107.14u
+xwellsub well arraysub ddnwpsub mf=1e-4 abus=2.5610e6 pbs=2.5592e6
+rspread arraysub arraytap 1.205k
+xtaps arraytap 0 ptap1 R={1/(323.77e-12/9.8e-10 + 421.64e-6/9.8e-4)}
 cwrfin rfin 0 40f
 cwwell well 0 50f
 cwscm scm 0 10f

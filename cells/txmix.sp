@@ -25,18 +25,17 @@ xpnpn SN WELL ARRAYSUB sub_pnp units=6 beta={pnp_beta}
 xpnpr REP WELL ARRAYSUB sub_pnp units=2 beta={pnp_beta}
 
 * substrate under the bleed array and its return (design note of the same name)
-* WELL's n-well is two rows of 2.96 um by 43.27 um. The kit has no plain n-well diode,
-* so the outer junction of its isolation box stands in at the same area and perimeter.
-* Area and perimeter go in 1e4 times too large at mf = 1e-4, which keeps the area and
-* edge terms and scales out the fixed corner term (5.6 fF): its charge in ngspice jumps
-* at 0.26 V of forward bias and stops the transient there.
-xwellsub WELL ARRAYSUB ddnwpsub mf=1e-4 abus=2.5616e6 pbs=1.8492e6
-* spreading in the 20 ohm cm epi below the wells, rho F / (pi N L) with F = 1.606,
-* N = 2 rows and L = 43.27 um
-rspread ARRAYSUB ARRAYTAP 1.181k
-* middle tap and ring, each by the kit's tie formula from its area and edge length
-xtapmid ARRAYTAP VSS ptap1 R={1/(13.125e-12/9.8e-10 + 88.1e-6/9.8e-4)} w=0.3u l=43.75u
-xtapring ARRAYTAP VSS ptap1 R={1/(141.42e-12/9.8e-10 + 214.28e-6/9.8e-4)} w=1.32u l=107.14u
+* WELL's n-well is 14 islands of 6.18 um by 2.96 um, one a unit. The kit has no plain
+* n-well diode, so the outer junction of its isolation box stands in at the same area
+* and perimeter. Area and perimeter go in 1e4 times too large at mf = 1e-4, which keeps
+* the area and edge terms and scales out the fixed corner term (5.6 fF): its charge in
+* ngspice jumps at 0.26 V of forward bias and stops the transient there.
+xwellsub WELL ARRAYSUB ddnwpsub mf=1e-4 abus=2.5610e6 pbs=2.5592e6
+* spreading in the 20 ohm cm epi below the islands, two rows of 7 at 2 um spacing, from a
+* boundary-element solution of the note's model
+rspread ARRAYSUB ARRAYTAP 1.205k
+* p+ mesh between the islands and ring, by the kit's tie formula from its area and edge length
+xtaps ARRAYTAP VSS ptap1 R={1/(323.77e-12/9.8e-10 + 421.64e-6/9.8e-4)}
 
 * estimated wire loads between blocks
 cwrfin RFIN VSS 40f
