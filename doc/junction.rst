@@ -128,8 +128,8 @@ JUNCAP2 code (the psp103va model) at one unit's geometry with sg13_lv_pmos's ide
 parameters and its recombination and tunnelling terms off, so its current is the kit's
 ideal part. sub_pnp's collector current equals beta times 6 times that current within
 2.2e-5 % at 0.5, 60 and 150 uA (the last about full bleed), at all three temperatures,
-both betas and all three corners (pnp_err_pct). The ratio of the reference to the kit's own unit (ideal_pct) shows how
-much of the kit's current a PNP collects:
+both betas and all three corners (pnp_err_pct). The ratio of the reference to the kit's
+own unit (ideal_pct) shows how much of the kit's current a PNP collects:
 
 .. list-table:: Ideal share of the kit's junction current in %, tt (ss_cold and ff_hot)
    :header-rows: 1
