@@ -48,9 +48,9 @@ xnbr rb nb VSS VSS sg13_lv_nmos w=40u l=4u ng=4
 xkay Y ncas ya VSS sg13_lv_nmos w=4u l=1u ng=1
 xkbr REP ncas rb VSS sg13_lv_nmos w=4u l=1u ng=1
 
-* level shift Y - REP = S (VCTRL - VMID) T/T0, S about 0.36
-* rsil, about 72 kohm
-xrls Y REP VSS rsil w=0.5u l=5160u
+* level shift Y - REP = S (VCTRL - VMID) T/T0, S about 0.35
+* rsil, about 70 kohm
+xrls Y REP VSS rsil w=0.5u l=5005u
 * about 2 pF across it, some ten times the drain capacitance of xpty and xkay on Y, so
 * that Y follows REP above the loop's crossover. Without it the buffer's phase margin
 * at VCTRL 0.6 V, ff_hot, was 24 degrees, with 1 pF 47 degrees, with 2 pF 59 degrees.
