@@ -1,7 +1,7 @@
 * bleed junction unit cell
 * One unit of the bleed array: a PMOS in the WELL n-well with source and drain
-* on the emitter, so only its p+/n-well junctions conduct. The main pair, the
-* replica and sub_pnp's sense copy use this cell and nothing else.
+* on the emitter, so only its p+/n-well junctions conduct. The bleed pair and the
+* replica use this cell and nothing else; sub_pnp takes its area and perimeter.
 * The core holds the gate off at VDD, so the fixed-bias triode pair alone sets
 * the link between the source nodes and the gate stays off the emitter node.
 .subckt bleed_unit e well g

@@ -400,22 +400,28 @@ ran scratch copies of the proposal's cells. The attempt was not built.
        42.5, 32.7 and 29.8 degrees (tt, ss_cold, ff_hot, ff_hot at beta 10): a pole at Y
        from the larger xrls against the drains of the wide xpty and xptr.
      - serious
-     - Keep Y and REP light (cascoded or narrow sources), then stab at both ends at
-       every corner and at ff, 85 C, 1.08 V with beta 10.
+     - Done in the second attempt with 2 pF across R_ls rather than light sources
+       (Y's and REP's sources stay wide on the tails' mirror for the offset): 60.7, 60.0
+       and 58.7 degrees at VCTRL 0.6 V at tt, ss_cold and ff_hot, 58.2 to 63.6 degrees
+       at the three 85 C, 1.08 V crossings (stab, schematic, design note "Gain curve
+       against a straight dB line", section "Second attempt"); 0.2 V read 58.7 degrees
+       or more with 1 pF and is read again by the sign-off run. Not run at beta 10.
      - ctrl_stability
    * - W7
      - At ss, 85 C, 1.08 V the first attempt deviates by 1.76 and 1.80 dB (beta 2 and
        10), which its sweep left out.
      - serious
-     - Sweep every corner and both hot crossings, and the passives crossings.
+     - The second attempt's gmsweep covers every corner and both hot crossings at beta 2
+       and 10 (0.82 dB at worst); the passives crossings were not swept.
      - make sweep, gmsweep
    * - W8
      - The V-to-I is not linear when hot (shift steps 13.4 to 21.9 mV at ff_hot) and most
        of the offset is the NMOS mirrors' Early effect: xna at 0.41 V leaves xva 49 mV of
        V_SD at 0.2 V and the copies 0.07 to 0.2 V off their diodes' V_DS.
      - serious
-     - Match the mirror drains, give xva 4 V_T at ff_hot and the hot crossings, set the
-       offset with xpty alone.
+     - Done in the second attempt: copies cascoded from a gate that stacks a copy
+       cascode's V_GS on a diode's, within 10 to 20 mV of their diodes; xva keeps 0.25 to
+       0.31 V of V_SD at 0.2 V; the centring moved into the replica's current.
      - gmsweep shift_mv at every corner
    * - W9
      - About half of the kit's junction current at the bottom of the span at 85 C is
@@ -438,22 +444,30 @@ ran scratch copies of the proposal's cells. The attempt was not built.
        at VDD, the bleed takes all of I1 from 0.7 V, and with the real rail VNEG rises to
        +85 mV; the present circuit also loses the rail at ff_hot.
      - moderate
-     - Clamp the V-to-I's input near V_mid + 0.25 V or limit the WELL sink below the
-       feed; add ctrl cases at VCTRL 0 V and VDD.
+     - Open. On the second attempt, operating points with VNEG held draw 0.90 mA from
+       VNEG at VCTRL 0.7 V and 2.1 mA from 0.8 V up at ff_hot, against a feed of about
+       0.4 mA, and the transconductance falls 21 dB from 0.6 to 0.8 V. A clamp or a
+       bounded WELL sink is still to be built; listed in signoff/pending.
      - ctrl at VCTRL = VDD (to be written)
    * - W11
      - The first attempt raises the full-bleed current per unit by 39 % at ff_hot, the
        well current from 330 to 405 uA and the substrate current from 387 to 536 uA.
      - moderate
-     - Fix W8 first, then size the rail's PTAT feed for ff_hot with 25 % spare.
+     - The second attempt carries less: 212, 187 and 263 uA in the substrate return at
+       full bleed, beta 2, at tt, ss_cold and ff_hot, against 374, 267 and 553 uA on the
+       cell of 38491bd with the same sub_pnp (ctrl, schematic, design note on the
+       substrate return). rail_shunt_spare is read again by the sign-off run.
      - rail_shunt_spare, well_forward_bias
    * - W12
      - The kit's statistical model draws rhigh, rsil and rppd independently, so sigma(S)
        is 5.7 %; rhigh alone at its worst case takes the range at ff, 85 C, 1.08 V,
        beta 10 from 33.2 to 30.0 dB.
      - moderate
-     - Budget S at +-17 % and keep range margin for it, or make the shift from like
-       resistors.
+     - Open. The second attempt's S is rsil over two thirds rppd and one third rhigh;
+       taking the kit's corner spreads (rsil 14 %, rppd 10 %, rhigh 25 %) as 3 sigma of
+       independent draws gives 17.6 % on S, against which the smallest range on gmsweep,
+       35.8 dB at ff, 85 C, 1.08 V, beta 2, would fall to about 29.5 dB if it scaled with
+       S. No split run was made; listed in signoff/pending.
      - gain_range rows; a split run outside CI
    * - W13
      - Figures of the proposal that the runs do not bear out: rhigh at 8 um is 26.2 kohm,

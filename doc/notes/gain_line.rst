@@ -388,3 +388,88 @@ done (above).
 The deviation that gmsweep reads for the first attempt is 1.30 dB at worst, within the
 specification's 1.5 dB but short of the 1.0 dB aimed at, because the hot corners keep
 the bend that the junction's ideality puts at the bottom of the span.
+
+Second attempt: the cell as built
+---------------------------------
+
+The control law is the same (the replica sits S (VCTRL - V_mid) T/T0 below the source
+nodes' midpoint). txmix_ctrl was rebuilt against the review's findings W6, W8 and the
+first attempt's lessons, with sub_pnp's ideal collector law (W9) in place:
+
+* Tails, the shift node's source and the replica's source all on the tails' own
+  weak-inversion PTAT mirror (IPTV, L = 4 um). On the constant-gm mirror the shift
+  node's source left 8 to 60 mV of offset between tt, ss_cold and ff_hot (gmsweep).
+* R_in about 190 kohm (492 um of rppd and 21.2 um of rhigh, a third of R_in in rhigh)
+  against 2/gm of about 12 kohm, so the half span takes 18 % of a 5.5 uA tail. The
+  shift's step per 0.05 V now grows by 5 % over the span at tt and 8 % at ff_hot,
+  against 13 and 45 % before; at ss_cold the last step is 18 % above the first, because
+  the tail under xva keeps only 0.1 V at VCTRL 0.6 V and 1.08 V, -40 C. With a sixth of
+  R_in in rhigh the shift's span in V_T units was 13 % smaller at ff_hot than at
+  ss_cold; with a third it is 4 % smaller, and more rhigh overshoots at the bcs corner,
+  where rhigh moves 25 % against rppd's 10 %.
+* Input devices 320 um by 1 um, each in its own n-well on its source.
+* NMOS mirrors in weak inversion (40 um by 4 um) with each copy cascoded from a gate
+  one copy-cascode V_GS above one mirror-diode V_GS, so every copy's drain sits within
+  10 to 20 mV of its diode's (W8). xva keeps 0.25 to 0.31 V of V_SD at the span's bottom.
+* The centring moved from an offset of the shift node's source into the replica's
+  current, 4.76 uA against 2.75 uA. An offset of 0.55 V_T at 27 C through rsil falls to
+  0.44 V_T at -40 C and rises to 0.65 V_T at 85 C, which put ss_cold's span too low and
+  the hot crossings' too high; a current ratio holds in V_T at every temperature.
+* R_ls about 70 kohm (5005 um of rsil), S about 0.35.
+* 2 pF (cap_cmim, 37 um square) across R_ls, so that Y follows REP above the buffer's
+  crossover (W6). The wide sources on Y and REP put some 0.2 pF on Y.
+
+A body-on-source input pair in the core (each side's 2400 um in an n-well on its source)
+was also tried. It removed the pair's source-to-well junction from the source nodes and
+brought tt from 1.85 to 1.12 dB on an early cut, or 1.52 dB with an estimate of 0.3 pF
+for the new n-wells to the substrate; but it lowered SCM, and with it WELL, by 50 to
+80 mV, and at ss, 85 C, 1.08 V with beta 10 the top of the span compressed against the
+rail (1.53 dB, loop error -2.6 mV). It is not in the cell; the core is unchanged.
+
+gmsweep on the built cell (``signoff sim benches/sweep.toml gmsweep --samples 0
+--at pnp_beta=2,10`` at tt, ss_cold and ff_hot, at ff_hot with ``--at vdd=1.08`` and at
+ss_cold with ``--at temp=85 --at vdd=1.08``; schematic, circuit of 1d5f2c8), worst
+deviation from the minimax line and range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Cell of 38491bd with sub_pnp's ideal law, beta 2 / 10
+     - Second attempt, beta 2 / 10
+   * - tt
+     - 1.69 / 1.43 dB, 44.3 / 44.7 dB
+     - 0.59 / 0.48 dB, 37.4 / 37.7 dB
+   * - ss_cold
+     - 2.82 / 2.60 dB, 44.0 / 44.3 dB
+     - 0.82 / 0.72 dB, 37.6 / 37.8 dB
+   * - ff_hot
+     - 1.47 / 1.23 dB, 38.2 / 38.4 dB
+     - 0.49 / 0.36 dB, 36.1 / 36.8 dB
+   * - ff, 85 C, 1.08 V
+     - not run
+     - 0.42 / 0.41 dB, 35.8 / 36.2 dB
+   * - ss, 85 C, 1.08 V
+     - not run
+     - 0.43 / 0.66 dB, 36.5 / 36.7 dB
+
+The steps per 0.05 V at tt are now 3.8, 4.4, 4.8, 5.0, 5.1, 5.0, 4.8 and 4.5 dB, an S
+about a third as deep as before. What is left is the source nodes' floor at the bottom
+(at 5 MHz about 0.8 pF, which the 1 kHz reading shows apart from the junctions'
+recombination) and the bleed eating gm1 at the top.
+
+The buffer loop (stab, ``--at vctrl=0.2`` and ``0.6``, schematic): with 1 pF across R_ls
+the phase margin at VCTRL 0.2 V was 62.5, 65.1 and 58.7 degrees at tt, ss_cold and
+ff_hot, but at 0.6 V it fell to 50.2, 50.4 and 47.1 degrees, and to 23.9 degrees at
+ff_hot without the capacitor. With 2 pF it is 60.7, 60.0 and 58.7 degrees at 0.6 V
+(tt, ss_cold, ff_hot), 59.5 degrees at tt, 85 C, 1.08 V, 58.2 degrees at ff, 85 C,
+1.08 V and 63.6 degrees at ss, 85 C, 1.08 V. The 0.2 V runs with 2 pF were not repeated;
+the sign-off run reads them. sub_pnp's ideal law alone costs about 2 degrees at ff_hot,
+0.6 V (48.9 against 47.1 degrees with 1 pF).
+
+Over-driven VCTRL (W10) is not bounded by this cell either. Operating points of the
+gmsweep deck with VNEG held at -0.2 V (a scratch copy with VCTRL at 0 to 1.32 V) give a
+current into VNEG of 0.29 mA at 0.6 V, 0.90 mA at 0.7 V and 2.1 mA at 0.8 V and above at
+ff_hot (0.22, 0.68 and 1.5 mA at tt), against a rail that feeds about 0.4 mA, and the
+transconductance at 5 MHz falls from -47.3 dB(A/V) at 0.6 V to -68 dB at 0.8 V and
+-86 dB at 1.32 V. It stays in signoff/pending.

@@ -352,6 +352,53 @@ startup, rail, range, tempco, p1db, function, s22, the lo_leakage samples, conv 
 ss_cold and ff_hot, biasstart at ss_cold and ff_hot, ctrl at beta 10 at the three
 sign-off corners, and the corner crossings.
 
+With the rebuilt control cell
+-----------------------------
+
+The third attempt is the cut of the collector current that the section above asks for,
+made in the control cell rather than here: the second attempt at a straighter gain
+curve (design note "Gain curve against a straight dB line", section "Second attempt")
+narrows the span onto the straight part of the curve, and with it the V_EB at maximum
+control. The return and the island plan are as above. ctrl at full bleed, beta 2,
+schematic, circuit of 1d5f2c8 (``signoff sim signoff/txmixer.toml ctrl --corner
+tt,ff_hot --samples 0`` and ``--corner ss_cold``; each call also ran the rows' crossing at
+85 C and 1.08 V at its corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - WELL against ARRAYSUB (well_sub_v, at least -0.3 V)
+     - -0.208 V
+     - -0.294 V
+     - -0.135 V
+   * - rise of ARRAYSUB
+     - 256 mV
+     - 225 mV
+     - 317 mV
+   * - current in the return
+     - 212 uA
+     - 187 uA
+     - 263 uA
+   * - loop error at the span's ends (veb_err_mv)
+     - 0.20 mV
+     - 0.55 mV
+     - 0.41 mV
+   * - V_mid
+     - 0.3993 V
+     - 0.3937 V
+     - 0.3960 V
+
+well_forward_bias is met at the three corners, at ss_cold by 6 mV only. At 85 C and
+1.08 V, which the row does not judge, well_sub_v reads -0.402, -0.382 and -0.422 V at
+tt, ss and ff, with 310, 305 and 317 uA in the return; the n-well junction there is
+forward-biased by more than the row allows, and signoff/pending lists it beside the
+crossings. The same bench on the cell of cc51a9a, with R_ls 3 % higher, read -0.314 V at ss_cold,
+so the last cut of S is what meets the row there.
+
 When the node went in
 ---------------------
 
