@@ -473,3 +473,14 @@ current into VNEG of 0.29 mA at 0.6 V, 0.90 mA at 0.7 V and 2.1 mA at 0.8 V and 
 ff_hot (0.22, 0.68 and 1.5 mA at tt), against a rail that feeds about 0.4 mA, and the
 transconductance at 5 MHz falls from -47.3 dB(A/V) at 0.6 V to -68 dB at 0.8 V and
 -86 dB at 1.32 V. It stays in signoff/pending.
+
+The transient sweep of the built cell was begun and not finished:
+``signoff sim benches/sweep.toml sweep --samples 0 --at vctrl=0.2,0.3,0.4,0.5,0.6
+--at pnp_beta=2`` at tt and ss_cold (schematic, circuit of 1d5f2c8), on a machine
+running twelve to sixteen simulations at once, gave only the first two points before it
+was stopped to free the machine for CI: -20.49 and -12.07 dB at tt (a step of 8.42 dB,
+where gmsweep's two half steps add to 8.2 dB) and -22.46 and -13.76 dB at ss_cold (8.71
+against 7.8 dB). The image sideband sits 0.9 and 1.4 dB above the wanted one at 0.2 V.
+The worst deviation on transistors therefore stands on gmsweep alone, which read the
+first cut's bottom about 1 dB flatter than the transients; ``make sweep`` on this cell
+is the next run.

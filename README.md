@@ -61,7 +61,7 @@ signoff/pending with its reason.
 
 | Row (specification's limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Conversion gain at maximum control, beta 2 (at least 8 dB) | 20.4 dB (a) | 18.7 dB (a) | 22.1 dB (a) | conv |
+| Conversion gain at maximum control, beta 2 (at least 8 dB) | 17.1 dB (d) | 16.3 dB (d) | 18.8 dB (d) | conv |
 | Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.6 / 43.8 dB (a) | 48.0 / 47.8 dB (a) | 36.7 / 35.5 dB (a) | range |
 | Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB (a) | 19.2 dB (a) | 21.9 dB (a) | range |
 | Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.96 dB (a) | 1.09 dB (a) | 1.04 dB (a) | tempco |
@@ -73,10 +73,10 @@ signoff/pending with its reason.
 | LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 26.2 dB (a, sample 6) | not run | not run | conv |
 | 2 x LO at RFOUT against the wanted sideband | +1.4 dBc (a) | +2.0 dBc (a) | -0.8 dBc (a) | conv |
 | Current in the substrate return at full bleed, beta 2 | 0.37 mA (a) | 0.28 mA (a) | 0.49 mA (a) | conv |
-| WELL against the substrate under the array, beta 2 (project row, at least -0.3 V) | -0.39 V (b1) | -0.55 V (b1) | -0.32 V (b1) | ctrl |
-| Loop error at either end of the span (project row, at most 2 mV) | 0.35 mV (b2) | 0.57 mV (b2) | 0.60 mV (b2) | ctrl |
+| WELL against the substrate under the array, beta 2 (project row, at least -0.3 V) | -0.208 V (e) | -0.294 V (e) | -0.135 V (e) | ctrl |
+| Loop error at either end of the span (project row, at most 2 mV) | 0.20 mV (e) | 0.55 mV (e) | 0.41 mV (e) | ctrl |
 | WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.229 V (b2) | 0.120 V (b2) | 0.354 V (b2) | ctrl |
-| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 54.8 / 65.4 (a) | 60.3 / 60.4 (a) | 49.8 / 64.8 (b2) | stab |
+| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 62.5 (f) / 60.7 (e) | 65.1 (f) / 60.0 (e) | 58.7 (f) / 58.7 (e) | stab |
 | VNEG within 10 % after the ramp (project row, at most 5 us) | 1.41 us (b2) | 1.22 us (b2) | 1.69 us (b2) | startup |
 | Shunt's spare current at the rail bench's high load (project row, at least 25 %) | 30.9 % (b2) | 34.7 % (b2) | 29.2 % (b2) | rail |
 | Bias start-up with the rail held (project row, at most 5 us) | 0.36 us (c) | 0.43 us (b3) | 0.50 us (b3) | biasstart |
@@ -88,23 +88,30 @@ signoff/pending with its reason.
 | VNEG within 10 % after the ramp (at most 5 us) | 0.41 us (b2) | startup |
 | Buffer phase margin at VCTRL 0.6 V (at least 45 degrees) | 67.6 (b2) | stab |
 
-(b1) ctrl on the circuit of 977e417, the substrate node with the earlier rail and
-sub_pnp. (b2) ctrl, stab, startup and rail on the circuit of 73c10da, the new rail's feed
+(d) conv inside `.ci/run` on a clean clone of 3bdb1be, the present circuit; that run
+had judged conv, the LO samples and was running range, tempco and p1db when the session
+ended, so its other figures are not in this table. (e) ctrl and stab at VCTRL 0.6 V by
+`signoff sim` on the present circuit (design note "Gain curve against a straight dB
+line", section "Second attempt", and design note on the substrate return). (f) stab at
+VCTRL 0.2 V on the second attempt with 1 pF across R_ls instead of the present 2 pF. The
+rows marked (a), (b2), (b3) and (c) come from the circuit before the rebuilt control cell
+and sub_pnp's ideal collector law, and were not run again on the present circuit by the
+end of the session. (b1) ctrl on the circuit of 977e417, the substrate node with the
+earlier rail and sub_pnp. (b2) ctrl, stab, startup and rail on the circuit of 73c10da, the new rail's feed
 without the substrate node and the two-copy sub_pnp. (b3) biasstart on 5e40222, before the
 rail's new bias ports. The stab runs of the present sub_pnp with the substrate node and
 the earlier rail gave 53.6 and 48.9 degrees at VCTRL 0.2 V at tt and ff_hot.
 
-The circuit meets every judged row except well_forward_bias, which reads WELL against the
-substrate under the bleed array since that node was modelled (design note on the
-substrate return): the PNPs' collector current lifts it by 0.42 to 0.49 V at beta 2, and
-the n-well junction is forward-biased by 0.39 to 0.55 V against the 0.3 V allowed. The
-gain curve itself is not yet a straight dB line: on transistors it deviates by 1.74 dB at
-tt (make sweep, circuit of 318ced5), and the small-signal sweep gmsweep reads 1.7 to
-2.9 dB over the corners on the present circuit (design note "Gain curve against a
-straight dB line"). gain_linearity and the model agreement rows wait on the Verilog-A
-model. The rest of what is open is the rail's ripple and oxide margin, V_mid against
-beta, 2 x LO at the output, the layout, the model, the error budget, the datasheet and CI
-time; signoff/pending lists each with its figures.
+On the present circuit well_forward_bias is met at the three corners (at ss_cold by
+6 mV), with the rebuilt control cell narrowing the span onto the straight part of the
+gain curve. The small-signal sweep gmsweep reads the curve within 0.82 dB of its best
+straight dB line at every corner and at ff, 85 C, 1.08 V and ss, 85 C, 1.08 V, for beta
+2 and 10, with ranges of 35.8 dB or more; the transient sweep of the present circuit
+was begun and not finished (design note "Gain curve against a straight dB line").
+gain_linearity and the model agreement rows wait on the Verilog-A model. The rest of
+what is open is the rail's ripple and oxide margin, V_mid against beta, VCTRL above the
+span, the spread of S, 2 x LO at the output, the layout, the model, the error budget,
+the datasheet and CI time; signoff/pending lists each with its figures.
 
 ## Repository
 
