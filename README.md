@@ -50,64 +50,57 @@ a regulated rail at -V_mid/2 (about -0.2 V) from an on-chip charge pump (`txmix_
 
 The table gives the figures of the present circuit on the schematic, with nominal devices
 unless a row says samples. Typical is tt, 1.2 V, 27 C; ss_cold is ss, 1.08 V, -40 C;
-ff_hot is ff, 1.32 V, 85 C, each with the passives at the matching extreme. Figures
-marked (a) come from `signoff run signoff/txmixer.toml` inside `.ci/run` on a clean clone
-of commit dabbcef, which was stopped before it ended (see Checking below); (b) from
-`signoff sim` runs of the same circuit made while designing (design note on the negative
-rail, section "Feed against the full-bleed load", and design note on the substrate
-return); (c) from `signoff sim` of the same circuit at tt alone in this state of the
-project (ctrl and biasstart, build/ of the working tree). Every row still open stands in
-signoff/pending with its reason.
+ff_hot is ff, 1.32 V, 85 C, each with the passives at the matching extreme. Every figure
+comes from `signoff run signoff/txmixer.toml` inside `.ci/run` on a clean clone of commit
+f89dbb7, whose circuit is the present one (see Checking below): the rows' figures from
+its build/signoff/txmixer/spec/values.csv, and supply current away from tt, the nominal
+LO rows, 2 x LO and the substrate current from the conv records of the same run. Every
+row still open stands in signoff/pending with its reason.
 
 | Row (specification's limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Conversion gain at maximum control, beta 2 (at least 8 dB) | 17.1 dB (d) | 16.3 dB (d) | 18.8 dB (d) | conv |
-| Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 44.6 / 43.8 dB (a) | 48.0 / 47.8 dB (a) | 36.7 / 35.5 dB (a) | range |
-| Gain at maximum control, beta 10 (project row, at least 8 dB) | 20.8 dB (a) | 19.2 dB (a) | 21.9 dB (a) | range |
-| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 0.96 dB (a) | 1.09 dB (a) | 1.04 dB (a) | tempco |
-| Output P1dB at maximum gain (at least -18 dBm) | -7.1 dBm (a) | -8.4 dBm (a) | -6.6 dBm (a) | p1db |
-| Supply current (at most 12 mA) | 7.48 mA (a) | 5.28 mA (a) | 10.07 mA (a) | conv |
-| Gain from a supply ramp (at least 8 dB) | 20.4 dB (a) | 18.8 dB (a) | 21.9 dB (a) | function |
-| S22 at 900 MHz (stretch, below -10 dB) | -16.1 dB (a) | -10.4 dB (a) | -19.7 dB (a) | s22 |
-| LO below the sideband, nominal devices | 57.2 dB (a) | 59.1 dB (a) | 57.0 dB (a) | conv |
-| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 26.2 dB (a, sample 6) | not run | not run | conv |
-| 2 x LO at RFOUT against the wanted sideband | +1.4 dBc (a) | +2.0 dBc (a) | -0.8 dBc (a) | conv |
-| Current in the substrate return at full bleed, beta 2 | 0.37 mA (a) | 0.28 mA (a) | 0.49 mA (a) | conv |
-| WELL against the substrate under the array, beta 2 (project row, at least -0.3 V) | -0.208 V (e) | -0.294 V (e) | -0.135 V (e) | ctrl |
-| Loop error at either end of the span (project row, at most 2 mV) | 0.20 mV (e) | 0.55 mV (e) | 0.41 mV (e) | ctrl |
-| WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.229 V (b2) | 0.120 V (b2) | 0.354 V (b2) | ctrl |
-| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 62.5 (f) / 60.7 (e) | 65.1 (f) / 60.0 (e) | 58.7 (f) / 58.7 (e) | stab |
-| VNEG within 10 % after the ramp (project row, at most 5 us) | 1.41 us (b2) | 1.22 us (b2) | 1.69 us (b2) | startup |
-| Shunt's spare current at the rail bench's high load (project row, at least 25 %) | 30.9 % (b2) | 34.7 % (b2) | 29.2 % (b2) | rail |
-| Bias start-up with the rail held (project row, at most 5 us) | 0.36 us (c) | 0.43 us (b3) | 0.50 us (b3) | biasstart |
+| Conversion gain at maximum control, beta 2 (at least 8 dB) | 17.05 dB | 16.33 dB | 18.81 dB | conv |
+| Gain range 0.2 to 0.6 V, beta 2 / 10 (at least 30 dB) | 37.6 / 37.6 dB | 39.2 / 38.8 dB | 36.0 / 36.7 dB | range |
+| Gain at maximum control, beta 10 (project row, at least 8 dB) | 18.0 dB | 16.8 dB | 20.2 dB | range |
+| Mid-control gain shift, -40 and 85 C at 1.2 V (at most 4 dB) | 1.21 dB | 1.17 dB | 0.99 dB | tempco |
+| Output P1dB at maximum gain, against the gain at -30 dBm drive (at least -18 dBm) | -7.7 dBm | -8.6 dBm | -7.3 dBm | p1db |
+| Supply current (at most 12 mA at tt) | 7.50 mA | 5.30 mA | 10.13 mA | conv |
+| Gain from a supply ramp (at least 8 dB) | 17.04 dB | 16.17 dB | 18.73 dB | function |
+| S22 at 900 MHz (stretch, below -10 dB) | -16.1 dB | -10.4 dB | -19.9 dB | s22 |
+| LO below the sideband, nominal devices | 40.1 dB | 32.1 dB | 54.8 dB | conv |
+| LO below the sideband, untrimmed, worst of ten samples (at least 22 dB) | 24.1 dB (sample 4) | not run | not run | conv |
+| 2 x LO at RFOUT against the wanted sideband | +5.3 dBc | +5.0 dBc | +2.0 dBc | conv |
+| Current in the substrate return at full bleed, beta 2 | 0.21 mA | 0.19 mA | 0.26 mA | conv |
+| WELL against the substrate under the array, beta 2 (project row, at least -0.3 V) | -0.208 V | -0.294 V | -0.135 V | ctrl |
+| Loop error at either end of the span (project row, at most 2 mV) | 0.20 mV | 0.55 mV | 0.41 mV | ctrl |
+| WELL above VNEG at full bleed, beta 2 (project row, at least 0.05 V) | 0.249 V | 0.131 V | 0.382 V | ctrl |
+| Buffer phase margin, VCTRL 0.2 / 0.6 V (at least 45 degrees) | 62.0 / 61.6 | 64.6 / 60.6 | 57.4 / 59.6 | stab |
+| Bias start-up from the supply ramp (at most 5 us) | 0.35 us | 0.41 us | 0.50 us | startup |
+| VNEG within 10 % after the ramp (project row, at most 5 us) | 1.41 us | 1.35 us | 1.44 us | startup |
+| Shunt's spare current at the rail bench's high load (project row, at least 25 %) | 30.9 % | 34.7 % | 29.1 % | rail |
+| Bias start-up with the rail held (project row, at most 5 us) | 0.37 us | 0.42 us | 0.50 us | biasstart |
 
-| Crossing row at ss, 85 C, 1.08 V, beta 2 (limit) | Figure | Bench |
-|---|---|---|
-| Loop error (at most 2 mV) | 0.95 mV (b2) | ctrl |
-| WELL above VNEG (at least 0.05 V) | 0.171 V (b2) | ctrl |
-| VNEG within 10 % after the ramp (at most 5 us) | 0.41 us (b2) | startup |
-| Buffer phase margin at VCTRL 0.6 V (at least 45 degrees) | 67.6 (b2) | stab |
+| Crossing row (limit) | Crossing | Figure | Bench |
+|---|---|---|---|
+| Gain range, beta 2 / 10 (at least 30 dB) | ff, 85 C, 1.08 V | 34.2 / 34.5 dB | range |
+| Gain range, beta 2 / 10 (at least 30 dB) | ss, 85 C, 1.08 V | 37.2 / 37.6 dB | range |
+| Gain at maximum control, beta 2 (at least 8 dB) | ff, 85 C, 1.08 V | 17.7 dB | range |
+| Loop error, beta 2 (at most 2 mV) | ss, 85 C, 1.08 V | 0.76 mV | ctrl |
+| WELL above VNEG, beta 2 (at least 0.05 V) | ss, 85 C, 1.08 V | 0.184 V | ctrl |
+| VNEG within 10 % after the ramp, beta 2 (at most 5 us) | ss, 85 C, 1.08 V | 1.41 us | startup |
+| Buffer phase margin at VCTRL 0.6 V, beta 2 (at least 45 degrees) | ss, 85 C, 1.08 V | 62.2 | stab |
 
-(d) conv inside `.ci/run` on a clean clone of 3bdb1be, the present circuit; that run
-had judged conv, the LO samples and was running range, tempco and p1db when the session
-ended, so its other figures are not in this table. (e) ctrl and stab at VCTRL 0.6 V by
-`signoff sim` on the present circuit (design note "Gain curve against a straight dB
-line", section "Second attempt", and design note on the substrate return). (f) stab at
-VCTRL 0.2 V on the second attempt with 1 pF across R_ls instead of the present 2 pF. The
-rows marked (a), (b2), (b3) and (c) come from the circuit before the rebuilt control cell
-and sub_pnp's ideal collector law, and were not run again on the present circuit by the
-end of the session. (b1) ctrl on the circuit of 977e417, the substrate node with the
-earlier rail and sub_pnp. (b2) ctrl, stab, startup and rail on the circuit of 73c10da, the new rail's feed
-without the substrate node and the two-copy sub_pnp. (b3) biasstart on 5e40222, before the
-rail's new bias ports. The stab runs of the present sub_pnp with the substrate node and
-the earlier rail gave 53.6 and 48.9 degrees at VCTRL 0.2 V at tt and ff_hot.
+The ten LO samples' gain spreads from 14.75 to 17.92 dB. The specification sets the
+LO samples and the supply current at tt only; the supply current at ss_cold and ff_hot is
+printed by the same conv runs and judged by no row.
 
 On the present circuit well_forward_bias is met at the three corners (at ss_cold by
 6 mV), with the rebuilt control cell narrowing the span onto the straight part of the
 gain curve. The small-signal sweep gmsweep reads the curve within 0.82 dB of its best
 straight dB line at every corner and at ff, 85 C, 1.08 V and ss, 85 C, 1.08 V, for beta
-2 and 10, with ranges of 35.8 dB or more; the transient sweep of the present circuit
-was begun and not finished (design note "Gain curve against a straight dB line").
+2 and 10, with ranges of 35.8 dB or more, where the range bench's transients read 34.2 dB
+or more; the transient sweep of the present circuit was begun and not finished (design
+note "Gain curve against a straight dB line").
 gain_linearity and the model agreement rows wait on the Verilog-A model. The rest of
 what is open is the rail's ripple and oxide margin, V_mid against beta, VCTRL above the
 span, the spread of S, 2 x LO at the output, the layout, the model, the error budget,
@@ -146,8 +139,10 @@ from an ideal supply, so nothing couples through a supply impedance.
 `make crossings` runs the shortest bench of each block once, outside CI, at ss_cold and at
 five crossings of process, supply, temperature and passives, with at most CROSSINGS_JOBS
 simulations at once (3 unless given). It writes build/crossings/summary.csv and fails if any run gave no figure. The
-first cut's run is in the design note "Corner crossings of the first-cut circuit", the
-present circuit's in "Corner crossings of the circuit with the negative rail".
+first cut's run is in the design note "Corner crossings of the first-cut circuit", and the
+run of the circuit of b45d53b, before the rail's feed and the V-to-I tails changed, in
+"Corner crossings of the circuit with the negative rail"; it has not run on the present
+circuit.
 
 `make sweep` runs the conv stimulus at nine control points from 0.2 to 0.6 V, at tt,
 ss_cold, ff_hot and ff, 85 C, 1.08 V, for PNP beta 2 and 10, outside CI
@@ -161,15 +156,11 @@ points from operating points and .ac, with VNEG held and the LO static, a few se
 corner. It shows where the curve bends (level shift, loop error, Gm at 1 kHz and 5 MHz)
 but reads the bottom of the span about 1 dB flatter than the transients.
 
-`.ci/run` on a clean clone of dabbcef with shared/ beside it and an empty HOME (8 cores)
-installed the environment and passed pytest, and its `signoff run` had finished conv
-(with the ten samples), range, tempco, p1db, function and s22 and part of stab after
-about an hour, when the session ended and the run was stopped. It shared the machine with
-up to two design simulations, so its time is no measure. The rows it had judged were met
-(figures marked (a) above). ctrl, startup, rail, junction, biasstart, the crossing rows
-and the planted fault had not run in it, so their figures come from the design runs
-named in the table. The commits after dabbcef change only comments, documents, the
-Makefile and the sweep's Python. The planted start-up fault now reruns biasstart instead
-of the whole-IP startup deck (design note on CI time), while the rail's new rows and its
-slower bench add about 31 minutes of one thread, so CI's user time is not yet near the
-130 minutes aimed at; ci_time in signoff/pending says so.
+`.ci/run` on a clean clone of f89dbb7 with shared/ beside it and an empty HOME, alone on
+8 cores, passed in 40.2 minutes with 297.9 minutes of user time. pytest passed 150 tests.
+`signoff run` ended SIGNOFF OPEN: the lock and the planted start-up fault passed, and the
+spec check (2371 s) met 25 of its 28 items, all on the schematic; the three open are
+gain_linearity and the two model agreement rows, which have no bench until the Verilog-A
+model is built. The junction bench did not run, as no row reads it. The 30-minute aim on
+8 cores and the 130 minutes of user time aimed at for today's configuration are not met;
+ci_time in signoff/pending says so.
