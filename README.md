@@ -94,13 +94,15 @@ The ten LO samples' gain spreads from 14.75 to 17.92 dB. The specification sets 
 LO samples and the supply current at tt only; the supply current at ss_cold and ff_hot is
 printed by the same conv runs and judged by no row.
 
-On the present circuit well_forward_bias is met at the three corners (at ss_cold by
-6 mV), with the rebuilt control cell narrowing the span onto the straight part of the
-gain curve. The small-signal sweep gmsweep reads the curve within 0.82 dB of its best
-straight dB line at every corner and at ff, 85 C, 1.08 V and ss, 85 C, 1.08 V, for beta
-2 and 10, with ranges of 35.8 dB or more, where the range bench's transients read 34.2 dB
-or more; the transient sweep of the present circuit was begun and not finished (design
-note "Gain curve against a straight dB line").
+On the present circuit well_forward_bias is met at the three corners (at ss_cold by 6 mV,
+schematic, the CI run above), with the rebuilt control cell narrowing the span onto the
+straight part of the gain curve. The small-signal sweep gmsweep reads the curve within
+0.82 dB of its best straight dB line at every corner and at ff, 85 C, 1.08 V and ss, 85 C,
+1.08 V, for beta 2 and 10, with ranges of 35.8 dB or more (schematic, make gm-sweep on the
+circuit of 1d5f2c8, whose cells differ from the present ones in a comment only), where the
+range bench's transients in the CI run above read 34.2 dB or more; the transient sweep of
+the present circuit was begun and not finished (design note "Gain curve against a straight
+dB line").
 gain_linearity and the model agreement rows wait on the Verilog-A model. The rest of
 what is open is the rail's ripple and oxide margin, V_mid against beta, VCTRL above the
 span, the spread of S, 2 x LO at the output, the layout, the model, the error budget,
@@ -157,10 +159,8 @@ corner. It shows where the curve bends (level shift, loop error, Gm at 1 kHz and
 but reads the bottom of the span about 1 dB flatter than the transients.
 
 `.ci/run` on a clean clone of f89dbb7 with shared/ beside it and an empty HOME, alone on
-8 cores, passed in 40.2 minutes with 297.9 minutes of user time. pytest passed 150 tests.
-`signoff run` ended SIGNOFF OPEN: the lock and the planted start-up fault passed, and the
-spec check (2371 s) met 25 of its 28 items, all on the schematic; the three open are
-gain_linearity and the two model agreement rows, which have no bench until the Verilog-A
-model is built. The junction bench did not run, as no row reads it. The 30-minute aim on
-8 cores and the 130 minutes of user time aimed at for today's configuration are not met;
-ci_time in signoff/pending says so.
+8 cores, passed. pytest passed 150 tests. `signoff run` ended SIGNOFF OPEN: the lock and
+the planted start-up fault passed, and the spec check met 25 of its 28 items, all on the
+schematic; the three open are gain_linearity and the two model agreement rows, which have
+no bench until the Verilog-A model is built. The junction bench did not run, as no row
+reads it. The run's time, which misses the aims, stands in ci_time in signoff/pending.
